@@ -1,0 +1,3 @@
+.subckt ea_plong D G S B
+XM1 D G S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+.ends ea_plong

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan (lahar-sizer architecture) was checked against the specification (the locked LDO and CAM limits) and the 100 mV-dropout OCL-LDO paper, Sections II and III, before design work began, with hand calculation and single-device ngspice probes of the kit models. Each finding led to a fix in the plan, and a schematic probe of the fixed plan then withdrew the first fix of R9 and added R12, after which a second reading of the changed plan found R13 to R17. No limit was changed.
+
+This release builds the error amplifier (ldo_ea) together with the gm/ID tables, the targets, and the sizing and netlist steps. The pass device, G1, G2, the passives, the LDO top cell, the LDO benches and the CAM are not built yet. A finding that depends on them stays open under the row of the open-items list (signoff/pending) named in the last column, and the reason given in that row says what is still missing.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 38 30 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - high
+     - With an NMOS second stage whose load goes to VOUT, G1 and G2 carry (1 - A)·vout on their outputs. At A = 4.5 and 3.2 pF on the gate node, each Cpass couples -1.1·vout onto the pass gate, an inner positive loop with a gain near 3 at tt and no load that a probe at a sense pin leaves closed.
+     - The second stage of G1 and G2 is a pfet_01v8_lvt from VOUT with its load to VSS. The pass drain comes out as VPASS, and the loop probe is placed between VPASS and VOUT, where every loop passes.
+     - Not built. Open under ``ldo:spec:pm`` and ``ldo:spec:gain_margin`` (loop bench, probe between VPASS and VOUT).
+   * - R2
+     - high
+     - The G-stage currents are set open-loop. At ss, -40 C and resistors high, G2's second stage drops to about 0.3 uA with a gain near 11, and the phase margin that the paper credits to G2 is lost. At ff, 85 C and resistors low, G1 and G2 take 22 to 28 uA and the total reaches 24 uA or more against the 25 uA row.
+     - Every G-stage current comes from the IBIAS tree, with the other stage gates coupled through MIM capacitors and biased from replicas. The sizing tool prints each G-stage current per corner and fails outside 0.5 to 2 times its tt value.
+     - Not built (G stages and the current check of the sizing tool). Open under ``ldo:spec:iq`` and ``ldo:spec:pm``.
+   * - R3
+     - medium
+     - ``make size`` ran its benches on the netlist that the later ``make netlist`` writes, so every sizing iteration simulated stale sizes. The CAM had no step that wrote its schematic or benches.
+     - The netlist writer is a library (lib/netlist.tcl) that the sizing step calls for every iteration, in its own run folder (build/size/iterationN/CORNER). The CAM netlist is written by a committed script.
+     - Unit test "a moved target changes the simulated netlist" in tests/netlist.test. The CAM netlist script is not built and is open under ``cam:*``.
+   * - R4
+     - high
+     - With half the pass fingers removed, a 75 to 100 um device at ss still carries 1 mA with its gate at 0.05 to 0.22 V, inside the sink's range, so the LDO still regulates. By hand estimate the undershoot grows only from about 52 to 65 mV, which can pass the 100 mV row.
+     - The pass width is set from the good design alone (undershoot met with margin at every corner, gate at 0.3 V or more for 1 mA at ss). The fault is simulated on the schematic at three corners before its entry is added, and is kept as a listed miss if it passes.
+     - Not built. Open under ``fault:pass_half_fingers``.
+   * - R5
+     - high
+     - At ff and 1 mA the pass device is in triode with gds of about 8.7 mS against gm of 2.8 mS, so the -34 dB DC PSR row needs an amplifier gain of 310 or more even with GPS = 1. Equation (4) of the paper, which leaves out the 1/rds term, is 30 dB away from the circuit.
+     - Amplifier DC gain of 1,000 or more at ff and 85 C, from a cascoded first stage. Equation (4) is coded with the 1/rds term and the paper's form is reported beside it.
+     - Amplifier built, with a cascoded pfet_01v8_lvt mirror load and an nfet_01v8_lvt pair at L = 4 um. ``make size`` gives a DC gain of 3323 (tt), 3165 (ss) and 2933 (ff), and 2192, 1748 and 2931 at 10 Hz (.ac, sink gate floating). tests/eabench.test compares the gain with a hand calculation from gm and gds. The DC PSR is open under ``ldo:spec:psr_dc`` and equation (4) under ``equations:ldo``.
+   * - R6
+     - high
+     - The gate node carries Cpass1 and Cpass2 as well as the pass device, up to 3.7 pF. From standing current to 1 mA at ff the gate moves 0.57 V, which is 2.1 pC within the 1 us edge against a 2 uA sink.
+     - The sizing tool budgets and prints the whole gate node, and the sink is sized for twice the ff need (5 uA or more).
+     - Not built. Open under ``ldo:spec:undershoot``.
+   * - R7
+     - high
+     - An unanswered 1 mA/us ramp uses up in 42 ns the 0.89 pC that CL at its low corner can lose within 100 mV. A class-AB sink driven from the 50 nA first-stage output needs about 170 ns to respond, and G2 through a 1 pF Cpass2 would need 0.46 V of output swing, which it does not have at ff and ss.
+     - The step is budgeted as charge against time. The sink gate is driven from the first stage of G2, which moves with V+ at microamp speed, and the sink must take 5 uA within 50 ns of a 50 mV droop.
+     - Not built. Open under ``ldo:spec:undershoot``.
+   * - R8
+     - high
+     - With Cpass2 near 1 pF, G2's output pole (RG2 times about 0.69 pF) lies at 2.3 MHz for 100 kohm, inside the no-load crossover near 4.5 MHz. Together with the divider-tap pole near 13 MHz it leaves about 33 degrees of phase margin at tt and no load.
+     - Cpass2 is kept small, with RG2 times its effective value at 5 ns or less. A capacitor across R1 cancels the divider-tap pole.
+     - Not built. Open under ``ldo:spec:pm`` and ``fault:g2_missized``.
+   * - R9
+     - high
+     - Without G2 the two amplifier stages and the output give three low poles, and the phase passes -180 degrees near 20 to 30 kHz with about 60 dB of loop gain. G2 is weak during start-up (VOUT below 1.1 V), and a gain margin read at the first -180 degree crossing would be -60 dB and mean nothing.
+     - gm_db is the smallest -\|T\| over every -180 degree crossing, start-up settling is the last exit from a 2 % band, and the sizing tool prints the loop margins with VOUT at 0.9 and 1.05 V. The first fix, a Miller capacitor, was withdrawn after the schematic probe. At 3 to 10 pF it left the gain margin near 9 dB at ss, broke the full loop (-4 to -6 dB at 5 kHz) and slew-limited the step at 17 mV/us.
+     - Not built. Open under ``ldo:spec:gain_margin`` and ``ldo:spec:startup``.
+   * - R10
+     - medium
+     - An 80-cycle search bench on the 980-device schematic took about 77 s on one core. With 40 samples, three corners and the fault reruns, search alone needs about 59 core-minutes, which with the rest goes past the 60-minute CI limit.
+     - The search bench runs 24 cycles with an explicit maximum time step. Its extracted run time is measured at the first CAM landing, and the CAM budget includes the pattern bench and the fault rebuilds.
+     - CAM not built. Open under ``cam:*``.
+   * - R11
+     - medium
+     - sizes.tcl is committed, and in a fresh checkout make may not rerun the sizer, so an edited targets file can land while sign-off judges the old netlist.
+     - sizes.tcl records the targets it was sized for, and ``make netlist`` fails when they differ from the targets file.
+     - tests/targets.test, with a changed, a missing and a garbled targets file.
+   * - R12
+     - medium
+     - Added by the schematic probe. At ff and 85 C the pass device leaks about 3.4 uA with its gate at VIN (6.3 uA at VIN = 1.5 V), more than the divider carries, so with G1 and G2 off VOUT rises out of regulation.
+     - The G-stage currents, which flow whenever IBIAS does, take the leakage. The op bench at ff with VIN = 1.5 V must show VOUT held.
+     - Not built. Open under ``ldo:spec:vout`` (op bench at ff) and ``crossings:ldo`` (the VIN = 1.5 V crossing).
+   * - R13
+     - high
+     - With G2's input coupled through a MIM capacitor and biased through a 1 Mohm replica, the sink drive has a high-pass corner at 80 to 320 kHz. At 20 to 30 kHz, where the amplifier's phase passes -180 degrees with about 60 dB of gain, G2 does not act and gm_db reads near -60 dB.
+     - G2's first stage is the output side of a source-coupled pair (V+ against VREF) with an IBIAS tail and needs no coupling capacitor. Every remaining coupling capacitor is biased through a high-resistance MOS device with its corner below 2 kHz, and the loop bench prints every -180 degree crossing.
+     - Not built. Open under ``ldo:spec:gain_margin``.
+   * - R14
+     - high
+     - Removing G2 whole gave -55 degrees, but a G2 output stage that is only somewhat mis-sized carries about 1e-4 of the loop where the phase reaches -180 degrees, so the pm row may still pass.
+     - The patch sets Cpass2 to 1 pF (the 33 degree case of R8). It is simulated on the schematic at three corners before its entry is added, and is kept as a listed miss if it passes.
+     - Not built. Open under ``fault:g2_missized``.
+   * - R15
+     - high
+     - Start-up at ss, -40 C and no load. The input pair wakes only when VREF reaches about 0.5 V, 8.3 us into the 10 us ramp, by which time VOUT has followed VIN to 1.298 V. About 15 uA into 11.2 pF brings it down at 1.35 mV/us, so VOUT reaches 1.224 V after about 55 us against the 50 us row. A cascoded or long-L pull-up would be slower still.
+     - The pass gate rests high until the amplifier wakes. The second-stage pull-up stays at L = 1 um and the extra gain comes from a cascoded first stage. The sizing tool checks wake-up and slew.
+     - Amplifier part built, with a pfet_01v8_lvt pull-up at L = 1 um without a cascode and the gain taken from the cascoded first stage (``make size``). The resting-high pass gate and the start-up case are open under ``ldo:spec:startup``.
+   * - R16
+     - high
+     - A 200 kohm res_xhigh_po divider at W = 0.35 um spreads VOUT by about 9 mV over 20 tt_mm seeds, and the offset of 4 um2 amplifier devices adds about 17 mV, so 20 samples inside 30 mV pass with only a few percent probability.
+     - sigma(VOUT) is budgeted at 9 mV. The divider is drawn at W = 1.41 um (2.5 mV in the same run), the pair at 12 um2 or more and the mirror at 25 um2 or more, and the sizing tool runs the 20-sample case.
+     - Amplifier part built, with the pair at 32 um2 per side (4 units of W = 2 um, L = 4 um) and the mirror at 28 um2 per side. ``make size`` gives an input-referred offset sigma of 1.91 mV over 20 tt_mm samples, about 3.8 mV at VOUT through the divider ratio of 2. The divider and the 20-sample row are open under ``ldo:spec:vout_mismatch``.
+   * - R17
+     - medium
+     - The 0.5 to 2 times current check admits G stages at twice their tt current, which with the divider at ff and resistors low gives about 30 uA against the 25 uA row. The figures of the first check came from a different circuit and had only 0.9 and 1.4 degrees of margin. At ff and no load the pull-up has only 95 mV across it, too little for a cascode, and rows are measured there.
+     - The sizing tool also fails when the total exceeds 20 uA at ff, 85 C and resistors low. The probe figures are marked as no evidence for the final sizes, and the pull-up is not cascoded.
+     - The uncascoded pull-up is built. The 20 uA check needs G1 and G2 and is open under ``ldo:spec:iq``.
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+Four further cases were raised in an issue filed after the design review. None of them has been simulated, and each is held as a rule in the reason of a pending row until its bench is built.
+
+1. A burst of CAM searches can pull VOUT below 1.1 V before the LDO answers. Each search takes about 0.27 pC at 5 fJ/bit, which is 30 mV on 8.9 pF, so from 1.17 V the third search takes VOUT below 1.1 V. The load step bench is milder than this. The case is not built yet and is kept in the reason of ``system:ldo_cam``, where the system bench must start from an idle CAM into continuous searches at each corner and keep VOUT at 1.1 V or more with no match errors.
+
+2. A retargeted LDO could be signed off against the locked target, because the locked rows fix 1.2 V, 1 mA and 10 pF. The case is still open. The repository overview states that a SIGNOFF PASS covers only the locked 1.2 V, 1 mA, 10 pF target. The sizing step already takes its own limits (gain and currents) from the targets file, but the LDO benches that would take their conditions from the targets are not built. The rule is kept in the reasons of ``ldo:spec:vout`` and ``ldo:spec:undershoot``.
+
+3. The phase margin can be misread when the loop gain crosses unity more than once. The loop bench is not built yet. Its rule is kept in the reason of ``ldo:spec:pm``: pm_deg is the smallest distance from -180 degrees over every unity-gain crossing in either direction, and a unit test covers three crossings with the worst one in each position.
+
+4. The start-up bench could pass when VOUT never regulates. The bench is not built yet. Its rule is kept in the reason of ``ldo:spec:startup``: the 2 % band is centred on the DC-regulated VOUT of the same corner and load, and the bench fails when VOUT ends outside the band.

@@ -1,0 +1,163 @@
+# ngspice runs
+
+namespace eval spice {
+    variable jobs 2
+    if {[info exists ::env(LAHAR_JOBS)] && [string is integer -strict $::env(LAHAR_JOBS)]} {
+        set jobs $::env(LAHAR_JOBS)
+    }
+}
+
+# Read the [[corner]] tables of a limits file into a list of dicts
+proc spice::corners {path} {
+    if {![file readable $path]} {
+        error "$path: limits file is missing or unreadable"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set corners {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim [regsub {#.*$} $line ""]]
+        if {$text eq ""} {
+            continue
+        }
+        if {[string match {\[*} $text]} {
+            if {$inside} {
+                lappend corners [spice::check_corner $path $number $current]
+            }
+            set inside [expr {$text eq {[[corner]]}}]
+            set current {}
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $text -> key value]} {
+            error "$path:$number: cannot read corner line '$text'"
+        }
+        set value [string trim $value]
+        if {[regexp {^"(.*)"$} $value -> inner]} {
+            set value $inner
+        } elseif {![string is double -strict $value]} {
+            error "$path:$number: corner value of $key is neither a number nor a string: '$value'"
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend corners [spice::check_corner $path $number $current]
+    }
+    if {[llength $corners] == 0} {
+        error "$path: no \[\[corner\]\] table"
+    }
+    return $corners
+}
+
+proc spice::check_corner {path number corner} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "$path:$number: corner lacks '$key'"
+        }
+    }
+    if {[dict get $corner process] ni {tt ss ff sf fs}} {
+        error "$path:$number: unknown process '[dict get $corner process]'"
+    }
+    return $corner
+}
+
+# Return the model lines of a corner; mismatch selects the _mm section
+proc spice::models {corner {mismatch 0}} {
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set library [file join $root $pdk libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "kit model library $library is missing"
+    }
+    set section [dict get $corner process]
+    if {$mismatch} {
+        append section _mm
+    }
+    set text ".lib $library $section\n.temp [dict get $corner temp]\n"
+    return $text
+}
+
+# Run decks in parallel, each in its own folder; return {folder output} pairs
+proc spice::run {decks} {
+    variable jobs
+    variable pending
+    variable active 0
+    variable outputs
+    variable failures {}
+    array unset outputs
+
+    set pending $decks
+    set order {}
+    foreach deck $decks {
+        lappend order [file dirname $deck]
+    }
+    while {[llength $pending] > 0 || $active > 0} {
+        while {$active < $jobs && [llength $pending] > 0} {
+            set deck [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            spice::start $deck
+        }
+        vwait spice::active
+    }
+    if {[llength $failures] > 0} {
+        error "ngspice failed: [join $failures {; }]"
+    }
+    set result {}
+    foreach folder $order {
+        lappend result $folder $outputs($folder)
+    }
+    return $result
+}
+
+proc spice::start {deck} {
+    variable active
+    variable outputs
+    set folder [file dirname $deck]
+    set outputs($folder) ""
+    set command [list ngspice -b [file tail $deck]]
+    set channel [open "|[list sh -c "cd [list $folder] && exec ngspice -b [file tail $deck] 2>&1"]" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list spice::collect $channel $folder]
+    incr active
+}
+
+proc spice::collect {channel folder} {
+    variable active
+    variable outputs
+    variable failures
+    append outputs($folder) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failures "$folder: [lindex [split $message \n] end]"
+    }
+    set log [open [file join $folder ngspice.log] w]
+    puts -nonewline $log $outputs($folder)
+    close $log
+    incr active -1
+}
+
+# Pick "name = number" lines out of an output; a line with an error fails
+proc spice::figures {folder output} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|.*failed)} $line] && ![regexp {gmin|source} $line]} {
+            error "$folder: ngspice: [string trim $line]"
+        }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set figures [string tolower $name] $value
+        }
+    }
+    return $figures
+}
