@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798083992
+timestamp 1798084268
 << nmoslvt >>
 rect 67 222 267 1022
 << ndiff >>
@@ -112,4 +112,5 @@ rlabel metal2 202 36 258 102 0 B
 port 4 nsew
 << properties >>
 string FIXED_BBOX 0 0 368 1108
+string generator scripts/draw_ea_cells.tcl, generated; edit the script, not the cell
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798083992
+timestamp 1798084268
 << nmoslvt >>
 rect 51 222 451 1022
 << ndiff >>
@@ -113,4 +113,5 @@ rlabel metal2 202 36 258 102 0 B
 port 4 nsew
 << properties >>
 string FIXED_BBOX 0 0 552 1108
+string generator scripts/draw_ea_cells.tcl, generated; edit the script, not the cell
 << end >>

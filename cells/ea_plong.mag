@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798083992
+timestamp 1798084268
 << nwell >>
 rect 0 0 368 1124
 << pmoslvt >>
@@ -112,4 +112,5 @@ rlabel metal2 294 44 350 110 0 B
 port 4 nsew
 << properties >>
 string FIXED_BBOX 0 0 368 1124
+string generator scripts/draw_ea_cells.tcl, generated; edit the script, not the cell
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798083992
+timestamp 1798084268
 << nwell >>
 rect 0 0 920 1124
 << pmoslvt >>
@@ -114,4 +114,5 @@ rlabel metal2 202 44 258 110 0 B
 port 4 nsew
 << properties >>
 string FIXED_BBOX 0 0 920 1124
+string generator scripts/draw_ea_cells.tcl, generated; edit the script, not the cell
 << end >>

@@ -30,8 +30,8 @@ Findings
    * - R3
      - medium
      - ``make size`` ran its benches on the netlist that the later ``make netlist`` writes, so every sizing iteration simulated stale sizes. The CAM had no step that wrote its schematic or benches.
-     - The netlist writer is a library (lib/netlist.tcl) that the sizing step calls for every iteration, in its own run folder (build/size/iterationN/CORNER). The CAM netlist is written by a committed script.
-     - Unit test "a moved target changes the simulated netlist" in tests/netlist.test. The CAM netlist script is not built and is open under ``cam:*``.
+     - The netlist writer is a library (lib/netlist.tcl) that the sizing step calls for every iteration, in its own run folder (build/size/iterationN/CORNER). The CAM netlist will be written by a committed script.
+     - Unit tests netlist-1.2 (a moved stage current changes the counts) and netlist-1.3 (each iteration simulates the netlist of the counts it was given) in tests/netlist.test. The CAM netlist script is not built and is open under ``cam:*``.
    * - R4
      - high
      - With half the pass fingers removed, a 75 to 100 um device at ss still carries 1 mA with its gate at 0.05 to 0.22 V, inside the sink's range, so the LDO still regulates. By hand estimate the undershoot grows only from about 52 to 65 mV, which can pass the 100 mV row.

@@ -8,15 +8,17 @@ set root [pwd]
 set pitch 0.46
 set line_width 0.28
 set via_size 0.28
+# Run metal2 0.19 um past a track centre, because via2 needs 0.085 um of metal2 beyond its cut along the line
 set line_overhang 0.19
 set track_width 0.34
 set track_pitch 0.64
 set track_margin 0.30
+# Keep a one-pin track above the metal3 minimum area
 set track_min_length 1.0
 set nwell_space 1.27
 set ground VSS
 
-# Row order of the device groups; a pair in braces is interleaved ABBA
+# Row order of the device groups, with each pair in braces interleaved ABBA
 set row_order {
     n {mb mc mt {m1 m2} ms}
     p {md {m5 m6} {m7 m8} mu mr}
@@ -128,7 +130,7 @@ proc row_width {leaves row} {
     return $width
 }
 
-# Place one row from x = 0; the upper row is flipped so that its taps face away from the channel
+# Place one row from x = 0, upside down for the upper row so that its taps face away from the channel
 proc place_row {leaves row base flipped} {
     global pins
     set x 0.0
@@ -223,7 +225,7 @@ proc place {} {
         }
     }
 
-    # Balance the rows: nMOS below and pMOS above, moving the tail of the longer row to the other
+    # Balance the rows by moving the tail of the longer row to the end of the other
     set lower_row [dict get $rows n]
     set upper_row [dict get $rows p]
     set moved 0
@@ -252,7 +254,7 @@ proc place {} {
     load ldo_ea -silent
     select top cell
     erase *
-    snap internal
+    units internal
 
     # Place the lower row, taps down
     set pins {}
