@@ -161,6 +161,16 @@ proc size::simulate {folder counts targets corners} {
     return $results
 }
 
+# Return {corner gain} of the least DC gain
+proc size::least_gain {results corners} {
+    set gains [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set gains $name [dict get $results $name gain]
+    }
+    return [pick::least $gains]
+}
+
 # Print one iteration's table and return the list of misses
 proc size::judge {results targets corners} {
     set misses {}
@@ -186,6 +196,8 @@ proc size::judge {results targets corners} {
             }
         }
     }
+    lassign [size::least_gain $results $corners] worst least
+    puts [format "  least DC gain %.0f at %s" $least $worst]
     set sigma [dict get $results mismatch sigma]
     puts [format "  offset sigma at %s under mismatch: %.2f mV" [dict get [lindex $corners 0] name] [expr {$sigma * 1e3}]]
     return $misses
@@ -244,7 +256,9 @@ proc size::write {counts targets results corners iteration misses} {
             [expr {[dict get $figures ea_i1_a] * 1e9}] [expr {[dict get $figures ea_i2_a] * 1e9}] \
             [expr {[dict get $figures ea_ivin_a] * 1e9}] [expr {[dict get $figures ea_offset_v] * 1e3}]]
     }
-    append report [format "\nInput-referred offset sigma, %d samples at %s (seed %s): %.2f mV\n" \
+    lassign [size::least_gain $results $corners] worst least
+    append report [format "\nLeast DC gain: %.0f at %s\n" $least $worst]
+    append report [format "Input-referred offset sigma, %d samples at %s (seed %s): %.2f mV\n" \
         [dict get $options samples] [dict get [lindex $corners 0] name] [dict get $options seed] \
         [expr {[dict get $results mismatch sigma] * 1e3}]]
     append report "Counts: $counts\n"

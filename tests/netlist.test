@@ -94,5 +94,16 @@ test netlist-2.4 {every leaf cell file matches the subcircuit that the writer us
     set differ
 } -result {}
 
+test netlist-3.1 {the least DC gain is found in either corner order} -body {
+    set results {tt {gain 3323} ss {gain 3165} ff {gain 2933}}
+    list [size::least_gain $results {{name tt} {name ss} {name ff}}] \
+        [size::least_gain $results {{name ff} {name ss} {name tt}}] \
+        [size::least_gain {tt {gain 10} ss {gain 9.9}} {{name tt} {name ss}}]
+} -result {{ff 2933} {ff 2933} {ss 9.9}}
+
+test netlist-3.2 {a corner without a gain fails} -body {
+    size::least_gain {tt {gain 3323}} {{name tt} {name ss}}
+} -returnCodes error -match glob -result "*ss*"
+
 file delete -force $work
 cleanupTests
