@@ -81,5 +81,6 @@ The tables sweep nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35, 0.5, 1, 2 and 4 um
 
 | Document | Contents |
 |---|---|
+| `doc/error_amplifier.rst` | the error amplifier's circuit, ports and figures |
 | `doc/design_review.rst` | the findings of the design review and what covers each |
 | `doc/layout.rst` | the leaf cells and the placer |
