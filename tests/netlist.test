@@ -105,5 +105,41 @@ test netlist-3.2 {a corner without a gain fails} -body {
     size::least_gain {tt {gain 3323}} {{name tt} {name ss}}
 } -returnCodes error -match glob -result "*ss*"
 
+# Figures of one corner that pass every judgement
+proc corner-figures {args} {
+    set figures {gain 3000 hand_gain 3000 gain10 2000 ea_ugf_hz 1.5e6 swing_low 0.1 swing_high 1.1
+        ea_i1_a 50e-9 ea_i2_a 150e-9 ea_ivin_a 230e-9 ea_offset_v 1e-3 ea_v_x2 1.10 ea_v_o1 0.80}
+    return [dict merge $figures $args]
+}
+
+test netlist-4.1 {a gain just under the target is a miss, just over it is not} -body {
+    set results [dict create tt [corner-figures gain 999.9] ss [corner-figures gain 1000.1] \
+        mismatch {sigma 2e-3}]
+    size::judge $results $targets {{name tt} {name ss}}
+} -result {{gain tt}}
+
+test netlist-4.2 {a stage current just outside 0.5 to 2 times its target is a miss} -body {
+    set results [dict create tt [corner-figures ea_i1_a 24.9e-9] ss [corner-figures ea_i1_a 25.1e-9] \
+        ff [corner-figures ea_i2_a 300.1e-9] mismatch {sigma 2e-3}]
+    size::judge $results $targets {{name tt} {name ss} {name ff}}
+} -result {{current tt ea_i1_a} {current ff ea_i2_a}}
+
+test netlist-4.3 {a short mirror raises the cascode-bias stack} -body {
+    set results [dict create ff [corner-figures gain 900 ea_v_x2 1.20]]
+    set counts [size::adjust {n_vcpd 1 n_up 2} $results {{gain ff}} $targets {{name ff temp 85}}]
+    dict get $counts n_vcpd
+} -result 2
+
+test netlist-4.4 {a short cascode cuts the pull-up} -body {
+    set results [dict create ff [corner-figures gain 900 ea_v_x2 1.10 ea_v_o1 1.05]]
+    set counts [size::adjust {n_vcpd 1 n_up 2} $results {{gain ff}} $targets {{name ff temp 85}}]
+    dict get $counts n_up
+} -result 1
+
+test netlist-4.5 {with no knob left the adjustment gives up} -body {
+    set results [dict create ff [corner-figures gain 900 ea_v_x2 1.10 ea_v_o1 1.05]]
+    size::adjust {n_vcpd 8 n_up 1} $results {{gain ff}} $targets {{name ff temp 85}}
+} -result {}
+
 file delete -force $work
 cleanupTests
