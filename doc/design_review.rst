@@ -41,7 +41,7 @@ Findings
      - high
      - At ff and 1 mA the pass device is in triode with gds of about 8.7 mS against gm of 2.8 mS, so the -34 dB DC PSR row needs an amplifier gain of 310 or more even with GPS = 1. Equation (4) of the paper, which leaves out the 1/rds term, is 30 dB away from the circuit.
      - Amplifier DC gain of 1,000 or more at ff and 85 C, from a cascoded first stage. Equation (4) is coded with the 1/rds term and the paper's form is reported beside it.
-     - Amplifier built, with a cascoded pfet_01v8_lvt mirror load and an nfet_01v8_lvt pair at L = 4 um. ``make size`` gives a DC gain of 3323 (tt), 3165 (ss) and 2933 (ff), and 2192, 1748 and 2931 at 10 Hz (.ac, sink gate floating). tests/eabench.test compares the gain with a hand calculation from gm and gds. The DC PSR is open under ``ldo:spec:psr_dc`` and equation (4) under ``equations:ldo``.
+     - Amplifier built, with a cascoded pfet_01v8_lvt mirror load and an nfet_01v8_lvt pair at L = 4 um. ``make size`` gives a DC gain of 3274 (tt), 3159 (ss) and 2826 (ff) with PG at VIN/2, and 2710 or more with PG at 0.3 V. ``signoff run`` gives 3253, 3120 and 2853 on the extracted layout (row ea_gain). tests/eabench.test compares the gain with a hand calculation from gm and gds. The DC PSR is open under ``ldo:spec:psr_dc`` and equation (4) under ``equations:ldo``.
    * - R6
      - high
      - The gate node carries Cpass1 and Cpass2 as well as the pass device, up to 3.7 pF. From standing current to 1 mA at ff the gate moves 0.57 V, which is 2.1 pC within the 1 us edge against a 2 uA sink.
@@ -96,7 +96,7 @@ Findings
      - high
      - A 200 kohm res_xhigh_po divider at W = 0.35 um spreads VOUT by about 9 mV over 20 tt_mm seeds, and the offset of 4 um2 amplifier devices adds about 17 mV, so 20 samples inside 30 mV pass with only a few percent probability.
      - sigma(VOUT) is budgeted at 9 mV. The divider is drawn at W = 1.41 um (2.5 mV in the same run), the pair at 12 um2 or more and the mirror at 25 um2 or more, and the sizing tool runs the 20-sample case.
-     - Amplifier part built, with the pair at 32 um2 per side (4 units of W = 2 um, L = 4 um) and the mirror at 28 um2 per side. ``make size`` gives an input-referred offset sigma of 1.91 mV over 20 tt_mm samples, about 3.8 mV at VOUT through the divider ratio of 2. The divider and the 20-sample row are open under ``ldo:spec:vout_mismatch``.
+     - Amplifier part built, with the pair at 32 um2 per side (4 units of W = 2 um, L = 4 um) and the mirror at 28 um2 per side (2 units of W = 1.75 um, L = 8 um). ``make size`` gives an input-referred offset sigma of 1.93 mV over 20 tt_mm samples, about 3.9 mV at VOUT through the divider ratio of 2. The divider and the 20-sample row are open under ``ldo:spec:vout_mismatch``.
    * - R17
      - medium
      - The 0.5 to 2 times current check admits G stages at twice their tt current, which with the divider at ff and resistors low gives about 30 uA against the 25 uA row. The figures of the first check came from a different circuit and had only 0.9 and 1.4 degrees of margin. At ff and no load the pull-up has only 95 mV across it, too little for a cascode, and rows are measured there.
@@ -115,3 +115,52 @@ Four further cases were raised in an issue filed after the design review. None o
 3. The phase margin can be misread when the loop gain crosses unity more than once. The loop bench is not built yet. Its rule is kept in the reason of ``ldo:spec:pm``: pm_deg is the smallest distance from -180 degrees over every unity-gain crossing in either direction, and a unit test covers three crossings with the worst one in each position.
 
 4. The start-up bench could pass when VOUT never regulates. The bench is not built yet. Its rule is kept in the reason of ``ldo:spec:startup``: the 2 % band is centred on the DC-regulated VOUT of the same corner and load, and the bench fails when VOUT ends outside the band.
+
+Second design review of the error amplifier
+-------------------------------------------
+
+The error amplifier as first built was given to a reviewer who had no part in it, with the specification, the plan and the amplifier's datasheet. The reviewer simulated ldo_ea alone on the schematic at tt, ss and ff. Effects on the whole LDO were reasoned, not simulated, because G1, G2 and the top cell are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 46
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Status
+   * - F1
+     - high
+     - The sink gate was biased from IBIAS through a pfet pseudo-resistor. With IBIAS ramping up with VIN, the pseudo-resistor held its gate-source voltage at zero, so SINKG stayed near 0 V and the sink off for about 0.3 ms at ff, 0.1 s at tt and 1 s at ss. PG could not be pulled down (1.298 V at 150 us at tt and ss).
+     - Fixed in ldo_ea by removing the pseudo-resistor. The sink gate is now only the port SINKG, and the element that biases it comes with G2. The rule for that element (it must set SINKG within microseconds at power-up) and a startup bench that ramps IBIAS with VIN are kept in the reason of ``ldo:spec:startup``.
+   * - F2
+     - high
+     - The pseudo-resistor's conductance at zero bias spread from 3.6e-16 S (ss) to 5.4e-9 S (ff), so with 0.2 pF of coupling the sink-gate corner lay near 0.1 Hz at ss and 4 to 5 kHz at ff, outside R13's bound of 2 kHz.
+     - Removed with F1. The bound stays in the reason of ``ldo:spec:gain_margin`` for G2's bias element.
+   * - F3
+     - medium
+     - The pseudo-resistor conducted about 30 times more in one direction at ff, so repeated 0.4 V drives through 0.2 pF pumped SINKG 81 mV low and cut the quiescent sink to 26 nA.
+     - Removed with F1. The rule that the bias element conducts alike in both directions is kept in the reason of ``ldo:spec:undershoot``.
+   * - F4
+     - medium
+     - The DC gain falls to 113 to 203 with PG at VIN - 95 mV, the no-load pass gate at ff, where the vout, pm, gain_margin and startup rows are taken.
+     - Reported. ``make size`` now prints the gain with PG at 0.3 V and at VIN - 0.1 V (124 to 235). The 1,000 limit of R5 applies at 1 mA, where PG is low and the gain is 2710 or more. The no-load rows are open with the LDO.
+   * - F5
+     - low
+     - At ff the mirror's VSG was only 156 mV, so the diode-side cascode had 26 mV across it and the two mirror drains differed by 39 mV, which raised the systematic offset to 2.18 mV.
+     - Fixed. The mirror unit is now W = 1.75 um, L = 8 um (VSG about 0.24 V at ff) and the cascode-bias branch carries 10 nA. ``make size`` reports the source-drain voltage of both mirror halves and both cascodes and counts less than 3 kT/q as a miss. At ff they are now 125, 130, 115 and 171 mV, and the systematic offset is 0.65 mV.
+   * - F6
+     - low
+     - The offset sigma of 1.91 mV came from one draw. Five other seeds gave 1.82 to 2.62 mV (2.17 mV pooled over 100 samples).
+     - Reported in the datasheet and in the reason of ``ldo:spec:vout_mismatch``. The R16 budget holds with these figures.
+   * - F7
+     - low
+     - R15's wake-up and slew check in the sizing tool was not built and no open item named it.
+     - Still open, and now named in the reason of ``ldo:spec:startup``.
+   * - F8
+     - low
+     - The gain at 10 Hz measured the floating SINKG node rather than the amplifier, and the datasheet did not give SINKG's capacitance.
+     - Fixed. The benches tie SINKG to IBIAS, and the datasheet gives its 0.24 pF.
+
+On the amplifier as first built, the reviewer also found these to hold: the DC gain at VIN/2 and at VIN = 1.5 V at every corner, the gain with PG at 0.1 to 0.3 V, the cascode bias at VIN = 1.3 and 1.5 V, the sign-off bench's DC slope, and the kit's mismatch per leaf instance.
+

@@ -47,10 +47,10 @@ Each leaf cell contains one transistor with its gate running across the cell, so
      - 15.29
    * - ea_pmir
      - sky130_fd_pr__pfet_01v8_lvt
-     - 3.5
-     - 4
-     - 4.60 x 5.62
-     - 25.85
+     - 1.75
+     - 8
+     - 2.76 x 9.62
+     - 26.55
    * - ea_pcas
      - sky130_fd_pr__pfet_01v8_lvt
      - 2
@@ -108,7 +108,7 @@ The placer expands the device groups with ``ea::instances`` and orders them in t
    * - nMOS
      - mb, mc, mt, m1 and m2 interleaved, ms
    * - pMOS
-     - md, m5 and m6 interleaved, m7 and m8 interleaved, mu, mr
+     - md, m5 and m6 interleaved, m7 and m8 interleaved, mu
 
 The input pair m1 and m2, the cascodes m5 and m6, and the mirror m7 and m8 are interleaved in an ABBA pattern (ABBAABBA for four units each), so that a gradient along the row shifts both halves of a pair alike. A group that is not named in the order is placed at the end of its row.
 
@@ -117,7 +117,7 @@ The nMOS list starts in the lower row and the pMOS list in the upper row. While 
 A gap is left between neighbours in a row in two cases:
 
 - 0.46 um between an nMOS and a pMOS cell,
-- 1.38 um between pMOS cells whose wells are on different nets, which keeps the nwell of mr (body on IBIAS) 1.27 um or more from the VIN wells.
+- 1.38 um between pMOS cells whose wells are on different nets, which keeps such wells 1.27 um or more apart. The present amplifier has its every pMOS body on VIN, so this gap is not used now.
 
 Only VSS may tap the substrate, because two grounds that both tap it are shorted in extraction. The placer therefore refuses an nMOS device whose body is on another net.
 
@@ -144,7 +144,7 @@ The channel holds one metal3 track for each net of the lower row and, above them
 
 Each port (VIN, VSS, IBIAS, VREF, VFB, PG, SINKG) is labelled on metal3 at the left end of its track, on the lower track when the net has two. Internal nets such as TAIL, D1, O1 and MD_S1 are not labelled.
 
-With the current sizes (43 units), the layout measures 56.5 x 23.8 um, or about 1,350 um2. The channel takes about half of that height, and it grows by 0.64 um for each net that a row adds.
+With the sizes of this release (41 units), the placer reports 49.2 x 27.1 um, or 1,334 um2, and sign-off measures 1,341 um2 (make layout and signoff run). The channel takes about half of that height, and it grows by 0.64 um for each net that a row adds.
 
 Limitations
 -----------

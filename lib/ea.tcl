@@ -5,7 +5,7 @@ namespace eval ea {
     variable units {
         ea_nbias {device sky130_fd_pr__nfet_01v8_lvt w 1    l 4}
         ea_nin   {device sky130_fd_pr__nfet_01v8_lvt w 2    l 4}
-        ea_pmir  {device sky130_fd_pr__pfet_01v8_lvt w 3.5  l 4}
+        ea_pmir  {device sky130_fd_pr__pfet_01v8_lvt w 1.75 l 8}
         ea_pcas  {device sky130_fd_pr__pfet_01v8_lvt w 2    l 1}
         ea_plong {device sky130_fd_pr__pfet_01v8_lvt w 0.42 l 4}
         ea_pup   {device sky130_fd_pr__pfet_01v8_lvt w 0.42 l 1}
@@ -30,7 +30,6 @@ namespace eval ea {
         m6    {count n_cas   cell ea_pcas  nets {O1 VCP X2 VIN}}
         md    {count n_vcpd  cell ea_plong nets {VCP VCP VIN VIN} series 1}
         mu    {count n_up    cell ea_pup   nets {PG O1 VIN VIN}}
-        mr    {count n_res   cell ea_plong nets {SINKG IBIAS IBIAS IBIAS} series 1}
     }
 }
 

@@ -47,7 +47,8 @@ proc eabench::open_loop {counts targets corner models} {
     append text ".param servo=1\n"
     append text "vin vin 0 $vin\nvbias vbias 0 $vin\nvref vref 0 $vref\n"
     append text "ibias vbias ibias [dict get $targets ibias]\n"
-    append text "x1 vin 0 ibias vref vfb pg sinkg ldo_ea\n"
+    # tie the sink gate to the bias diode, because its own bias element comes with G2
+    append text "x1 vin 0 ibias vref vfb pg ibias ldo_ea\n"
     append text "cgate pg 0 [dict get $targets ea_cgate]\n"
 
     # hold the pass gate at mid-supply through a servo far below 1 Hz
@@ -100,7 +101,7 @@ proc eabench::mismatch {counts targets corner models samples seed} {
     append text "vin vin 0 $vin\nvbias vbias 0 $vin\nvref vref 0 $vref\n"
     for {set index 1} {$index <= $samples} {incr index} {
         append text "ibias$index vbias ibias$index [dict get $targets ibias]\n"
-        append text "x$index vin 0 ibias$index vref vfb$index pg$index sinkg$index ldo_ea\n"
+        append text "x$index vin 0 ibias$index vref vfb$index pg$index ibias$index ldo_ea\n"
         append text "cgate$index pg$index 0 [dict get $targets ea_cgate]\n"
         append text "eservo$index vfb$index 0 vol='$vref + (($target) - v(pg$index))'\n"
     }
@@ -116,27 +117,7 @@ proc eabench::mismatch {counts targets corner models samples seed} {
 # the incremental gain's magnitude is at least the limit, the largest magnitude
 # seen, and the gain over the step that holds the input at
 proc eabench::swing {path limit at} {
-    if {![file readable $path]} {
-        error "$path: swing sweep is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set points {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2
-                || ![string is double -strict [lindex $fields 0]]
-                || ![string is double -strict [lindex $fields 1]]} {
-            error "$path:$number: cannot read sweep line '$line'"
-        }
-        lappend points $fields
-    }
-    if {[llength $points] < 3} {
-        error "$path: the sweep has [llength $points] points, too few"
-    }
+    set points [eabench::read_sweep $path]
     set low ""
     set high ""
     set peak 0.0
@@ -144,9 +125,6 @@ proc eabench::swing {path limit at} {
     for {set index 1} {$index < [llength $points]} {incr index} {
         lassign [lindex $points [expr {$index - 1}]] x0 y0
         lassign [lindex $points $index] x1 y1
-        if {$x1 <= $x0} {
-            error "$path:[expr {$index + 1}]: the sweep does not rise"
-        }
         set gain [expr {($y1 - $y0) / ($x1 - $x0)}]
         set peak [expr {max($peak, abs($gain))}]
         if {$x0 <= $at && $at <= $x1} {
@@ -192,7 +170,8 @@ proc eabench::signoff_deck {targets} {
     append text ".param servo=1\n"
     append text "vin vin 0 {vdd}\nvbias vbias 0 {vdd}\nvref vref 0 $vref\n"
     append text "ibias vbias ibias [dict get $targets ibias]\n"
-    append text "x1 vin 0 ibias vref vfb pg sinkg ldo_ea\n"
+    append text "* the sink gate sits on the bias diode until G2 brings its own bias element\n"
+    append text "x1 vin 0 ibias vref vfb pg ibias ldo_ea\n"
     append text "cgate pg 0 [dict get $targets ea_cgate]\n"
     append text "eservo target 0 vol='$vref + servo*(vdd/2 - v(pg))'\n"
     append text "rservo target vfbdc 1g\ncservo vfbdc 0 1\n"
@@ -214,4 +193,46 @@ proc eabench::signoff_deck {targets} {
     append text "print gain_dc\n"
     append text ".endc\n.end\n"
     return $text
+}
+
+# Return the incremental gain of a swing sweep where the output passes a level
+proc eabench::gain_at_output {path level} {
+    set points [eabench::read_sweep $path]
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] x0 y0
+        lassign [lindex $points $index] x1 y1
+        if {($y0 - $level) * ($y1 - $level) <= 0 && $y1 != $y0} {
+            return [expr {($y1 - $y0) / ($x1 - $x0)}]
+        }
+    }
+    error "$path: the output never passes $level V"
+}
+
+# Read a two-column sweep whose first column rises
+proc eabench::read_sweep {path} {
+    if {![file readable $path]} {
+        error "$path: swing sweep is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set points {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2
+                || ![string is double -strict [lindex $fields 0]]
+                || ![string is double -strict [lindex $fields 1]]} {
+            error "$path:$number: cannot read sweep line '$line'"
+        }
+        if {[llength $points] > 0 && [lindex $fields 0] <= [lindex $points end 0]} {
+            error "$path:$number: the sweep does not rise"
+        }
+        lappend points $fields
+    }
+    if {[llength $points] < 3} {
+        error "$path: the sweep has [llength $points] points, too few"
+    }
+    return $points
 }

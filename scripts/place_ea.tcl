@@ -21,7 +21,7 @@ set ground VSS
 # Row order of the device groups, with each pair in braces interleaved ABBA
 set row_order {
     n {mb mc mt {m1 m2} ms}
-    p {md {m5 m6} {m7 m8} mu mr}
+    p {md {m5 m6} {m7 m8} mu}
 }
 
 proc step {text} {

@@ -39,7 +39,7 @@ proc size::vgs {device corner length current width} {
 proc size::first_counts {targets corners} {
     set units $ea::units
     set unit_current [expr {[dict get $targets ibias] / 2.0}]
-    set counts [dict create n_bias 2 n_vcp 2 n_res 1]
+    set counts [dict create n_bias 2 n_vcp 1]
     dict set counts n_tail [expr {max(1, round([dict get $targets ea_i1] / $unit_current))}]
     dict set counts n_sink [expr {max(1, round([dict get $targets ea_i2] / $unit_current))}]
 
@@ -60,7 +60,7 @@ proc size::first_counts {targets corners} {
     dict set counts n_mir [expr {int(ceil(double([dict get $targets ea_mirror_wl]) / ([dict get $mirror w] * [dict get $mirror l]) - 1e-9))}]
     dict set counts n_cas [dict get $counts n_mir]
 
-    # cascode gate: the diode stack must sit 5 kT/q above the cascode's VSG
+    # cascode gate: the diode stack must sit 4 kT/q above the cascode's VSG
     set vcp_current [expr {[dict get $counts n_vcp] * $unit_current}]
     set cascode [dict get $units ea_pcas]
     set long [dict get $units ea_plong]
@@ -73,7 +73,7 @@ proc size::first_counts {targets corners} {
             set device [size::vgs pfet_01v8_lvt $corner [dict get $cascode l] \
                 [expr {[dict get $targets ea_i1] / 2.0}] \
                 [expr {[dict get $cascode w] * [dict get $counts n_cas]}]]
-            if {$diode eq "" || $device eq "" || $diode - $device < 5 * [size::thermal $corner]} {
+            if {$diode eq "" || $device eq "" || $diode - $device < 4 * [size::thermal $corner]} {
                 set fits 0
             }
         }
@@ -82,7 +82,7 @@ proc size::first_counts {targets corners} {
         }
     }
     if {$chosen eq ""} {
-        puts "size: miss: no cascode-bias stack of 1 to 8 units leaves 5 kT/q at every corner; 8 taken"
+        puts "size: miss: no cascode-bias stack of 1 to 8 units leaves 4 kT/q at every corner; 8 taken"
         set chosen 8
     }
     dict set counts n_vcpd $chosen
@@ -144,7 +144,7 @@ proc size::simulate {folder counts targets corners} {
             dict set results mismatch [dict create offsets $offsets sigma [pick::sigma $offsets]]
             continue
         }
-        foreach key {ea_gain10_db ea_ugf_hz ea_offset_v ea_i1_a ea_i2_a ea_ibias_a ea_ivin_a ea_v_x2 ea_v_o1} {
+        foreach key {ea_gain10_db ea_ugf_hz ea_offset_v ea_i1_a ea_i2_a ea_ibias_a ea_ivin_a ea_v_x1 ea_v_x2 ea_v_d1 ea_v_o1} {
             if {![dict exists $figures $key]} {
                 error "$run: the bench printed no $key"
             }
@@ -155,10 +155,29 @@ proc size::simulate {folder counts targets corners} {
         dict set figures swing_high $high
         dict set figures gain $slope
         dict set figures gain10 [expr {10 ** ([dict get $figures ea_gain10_db] / 20.0)}]
+
+        # gain near the no-load pass gate and at the 1 mA gate of the plan
+        set sweep [file join $run swing.txt]
+        dict set figures gain_high [eabench::gain_at_output $sweep [expr {[dict get $targets vin] - 0.1}]]
+        dict set figures gain_low [eabench::gain_at_output $sweep 0.3]
         dict set figures hand_gain [eabench::hand_gain $figures]
         dict set results $name $figures
     }
     return $results
+}
+
+# Return the source-drain voltages of the mirror and its cascodes
+proc size::headroom {figures vin} {
+    foreach key {ea_v_x1 ea_v_x2 ea_v_d1 ea_v_o1} {
+        if {![dict exists $figures $key]} {
+            error "figure $key is missing"
+        }
+    }
+    return [dict create \
+        m7 [expr {$vin - [dict get $figures ea_v_x1]}] \
+        m8 [expr {$vin - [dict get $figures ea_v_x2]}] \
+        m5 [expr {[dict get $figures ea_v_x1] - [dict get $figures ea_v_d1]}] \
+        m6 [expr {[dict get $figures ea_v_x2] - [dict get $figures ea_v_o1]}]]
 }
 
 # Return {corner gain} of the least DC gain
@@ -189,6 +208,13 @@ proc size::judge {results targets corners} {
         if {[dict get $figures gain] < [dict get $targets ea_gain]} {
             lappend misses [list gain $name]
         }
+        # subthreshold saturation needs about 3 kT/q across the device
+        set room [expr {3 * [size::thermal $corner]}]
+        dict for {device value} [size::headroom $figures [dict get $targets vin]] {
+            if {$value < $room} {
+                lappend misses [list headroom $name $device]
+            }
+        }
         foreach {key target} {ea_i1_a ea_i1 ea_i2_a ea_i2} {
             set ratio [expr {[dict get $figures $key] / [dict get $targets $target]}]
             if {$ratio < 0.5 || $ratio > 2.0} {
@@ -203,31 +229,41 @@ proc size::judge {results targets corners} {
     return $misses
 }
 
-# Move one count toward the gain at the corner that missed
+# Move one count to mend the first headroom short at a corner that missed
 proc size::adjust {counts results misses targets corners} {
     foreach miss $misses {
         lassign $miss kind name
-        if {$kind ne "gain"} {
+        if {$kind ni {gain headroom}} {
             continue
         }
-        set figures [dict get $results $name]
         foreach corner $corners {
             if {[dict get $corner name] eq $name} {
                 break
             }
         }
-        set room [expr {5 * [size::thermal $corner]}]
-        set mirror [expr {[dict get $targets vin] - [dict get $figures ea_v_x2]}]
-        set cascode [expr {[dict get $figures ea_v_x2] - [dict get $figures ea_v_o1]}]
-        if {$mirror < $room && [dict get $counts n_vcpd] < 8} {
-            dict incr counts n_vcpd
-            puts "size: mirror has [format %.0f [expr {$mirror * 1e3}]] mV at $name; cascode-bias stack raised to [dict get $counts n_vcpd]"
-            return $counts
-        }
-        if {$cascode < $room && [dict get $counts n_up] > 1} {
-            dict incr counts n_up -1
-            puts "size: cascode has [format %.0f [expr {$cascode * 1e3}]] mV at $name; pull-up cut to [dict get $counts n_up] units"
-            return $counts
+        set room [expr {3 * [size::thermal $corner]}]
+        set headroom [size::headroom [dict get $results $name] [dict get $targets vin]]
+        foreach device {m7 m8 m5 m6} {
+            set value [dict get $headroom $device]
+            if {$value >= $room} {
+                continue
+            }
+            set text [format "%s has %.0f mV at %s" $device [expr {$value * 1e3}] $name]
+            if {$device in {m7 m8} && [dict get $counts n_vcpd] < 8} {
+                dict incr counts n_vcpd
+                puts "size: $text; cascode-bias stack raised to [dict get $counts n_vcpd]"
+                return $counts
+            }
+            if {$device eq "m5" && [dict get $counts n_vcpd] > 1} {
+                dict incr counts n_vcpd -1
+                puts "size: $text; cascode-bias stack cut to [dict get $counts n_vcpd]"
+                return $counts
+            }
+            if {$device eq "m6" && [dict get $counts n_up] > 1} {
+                dict incr counts n_up -1
+                puts "size: $text; pull-up cut to [dict get $counts n_up] units"
+                return $counts
+            }
         }
     }
     return ""
@@ -243,7 +279,7 @@ proc size::write {counts targets results corners iteration misses} {
 
     set report "ldo_ea open-loop figures, generated by scripts/size.tcl (make size), iteration $iteration\n"
     append report "Schematic, kit models, pass gate held at VIN/2 with [dict get $targets ea_cgate] F on it.\n"
-    append report "Gain is the DC slope at the servo point, hand is gm/gds of both stages from the same\noperating point, and gain_10Hz is the .ac figure (the sink gate floats above the pseudo-resistor's corner).\nSwing is the pass-gate range where the incremental gain is [dict get $targets ea_gain] or more.\n\n"
+    append report "Gain is the DC slope at the servo point, hand is gm/gds of both stages from the same\noperating point, and gain_10Hz is the .ac figure. SINKG is tied to IBIAS, because the\nsink-gate bias element comes with G2.\nSwing is the pass-gate range where the incremental gain is [dict get $targets ea_gain] or more.\n\n"
     append report [format "%-6s %9s %9s %9s %9s %9s %9s %8s %8s %8s %9s\n" corner gain hand gain_10Hz \
         UGF_MHz swing_lo swing_hi I1_nA I2_nA Ivin_nA offset_mV]
     foreach corner $corners {
@@ -255,6 +291,22 @@ proc size::write {counts targets results corners iteration misses} {
             [size::volts [dict get $figures swing_low]] [size::volts [dict get $figures swing_high]] \
             [expr {[dict get $figures ea_i1_a] * 1e9}] [expr {[dict get $figures ea_i2_a] * 1e9}] \
             [expr {[dict get $figures ea_ivin_a] * 1e9}] [expr {[dict get $figures ea_offset_v] * 1e3}]]
+    }
+    append report "\nGain along the pass-gate range\n"
+    append report [format "%-6s %14s %14s\n" corner "PG = 0.3 V" "PG = VIN-0.1 V"]
+    foreach corner $corners {
+        set figures [dict get $results [dict get $corner name]]
+        append report [format "%-6s %14.0f %14.0f\n" [dict get $corner name] \
+            [dict get $figures gain_low] [dict get $figures gain_high]]
+    }
+    append report "\nSource-drain voltage of the mirror (m7, m8) and its cascodes (m5, m6), mV\n"
+    append report [format "%-6s %7s %7s %7s %7s %9s\n" corner m7 m8 m5 m6 "3 kT/q"]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set headroom [size::headroom [dict get $results $name] [dict get $targets vin]]
+        append report [format "%-6s %7.0f %7.0f %7.0f %7.0f %9.0f\n" $name \
+            {*}[lmap device {m7 m8 m5 m6} {expr {[dict get $headroom $device] * 1e3}}] \
+            [expr {3e3 * [size::thermal $corner]}]]
     }
     lassign [size::least_gain $results $corners] worst least
     append report [format "\nLeast DC gain: %.0f at %s\n" $least $worst]

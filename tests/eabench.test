@@ -50,6 +50,19 @@ test eabench-1.8 {an input outside the sweep fails} -body {
     eabench::swing [file join $cases ramp.txt] 1000 0.01
 } -returnCodes error -match glob -result "*does not reach the input 0.01"
 
+test eabench-1.9 {the gain where the output passes a level} -body {
+    list [format %.0f [eabench::gain_at_output [file join $cases ramp.txt] 0.8]] \
+        [format %.0f [eabench::gain_at_output [file join $cases falling.txt] 2.5]]
+} -result {1351 -1000}
+
+test eabench-1.10 {a level that the output never passes fails} -body {
+    eabench::gain_at_output [file join $cases ramp.txt] 3.7
+} -returnCodes error -match glob -result "*never passes 3.7 V"
+
+test eabench-1.11 {a garbled sweep fails the level lookup too} -body {
+    eabench::gain_at_output [file join $cases garbled.txt] 0.5
+} -returnCodes error -match glob -result "*garbled.txt:2:*"
+
 test eabench-2.1 {the hand gain multiplies both stages} -body {
     format %.1f [eabench::hand_gain {ea_gm_in 1e-6 ea_gds_in 1e-8 ea_gm_cas 1e-6 ea_gds_cas 1e-8
         ea_gds_mir 1e-8 ea_gm_up 2e-6 ea_gds_up 5e-8 ea_gds_sink 5e-8}]

@@ -67,7 +67,7 @@ test netlist-2.2 {a missing group count is refused} -body {
 } -returnCodes error -match glob -result "sizes lack the count n_tail of group mt"
 
 test netlist-2.3 {a series group stacks its units from source to drain} -body {
-    set counts {n_bias 1 n_tail 1 n_vcp 1 n_sink 1 n_in 1 n_mir 1 n_cas 1 n_vcpd 2 n_up 1 n_res 1}
+    set counts {n_bias 1 n_tail 1 n_vcp 1 n_sink 1 n_in 1 n_mir 1 n_cas 1 n_vcpd 2 n_up 1}
     lmap instance [ea::instances $counts] {
         lassign $instance name cell nets
         if {![string match xmd* $name]} continue
@@ -108,32 +108,54 @@ test netlist-3.2 {a corner without a gain fails} -body {
 # Figures of one corner that pass every judgement
 proc corner-figures {args} {
     set figures {gain 3000 hand_gain 3000 gain10 2000 ea_ugf_hz 1.5e6 swing_low 0.1 swing_high 1.1
-        ea_i1_a 50e-9 ea_i2_a 150e-9 ea_ivin_a 230e-9 ea_offset_v 1e-3 ea_v_x2 1.10 ea_v_o1 0.80}
+        ea_i1_a 50e-9 ea_i2_a 150e-9 ea_ivin_a 230e-9 ea_offset_v 1e-3
+        ea_v_x1 1.10 ea_v_x2 1.10 ea_v_d1 0.85 ea_v_o1 0.80}
     return [dict merge $figures $args]
 }
 
 test netlist-4.1 {a gain just under the target is a miss, just over it is not} -body {
     set results [dict create tt [corner-figures gain 999.9] ss [corner-figures gain 1000.1] \
         mismatch {sigma 2e-3}]
-    size::judge $results $targets {{name tt} {name ss}}
+    size::judge $results $targets {{name tt temp 27} {name ss temp -40}}
 } -result {{gain tt}}
 
 test netlist-4.2 {a stage current just outside 0.5 to 2 times its target is a miss} -body {
     set results [dict create tt [corner-figures ea_i1_a 24.9e-9] ss [corner-figures ea_i1_a 25.1e-9] \
         ff [corner-figures ea_i2_a 300.1e-9] mismatch {sigma 2e-3}]
-    size::judge $results $targets {{name tt} {name ss} {name ff}}
+    size::judge $results $targets {{name tt temp 27} {name ss temp -40} {name ff temp 85}}
 } -result {{current tt ea_i1_a} {current ff ea_i2_a}}
 
+# 3 kT/q at 85 C is 92.6 mV
+test netlist-4.6 {a mirror just under 3 kT/q is a miss, just over it is not} -body {
+    set results [dict create ff [corner-figures ea_v_x1 1.2075 ea_v_x2 1.2073] mismatch {sigma 2e-3}]
+    size::judge $results $targets {{name ff temp 85}}
+} -result {{headroom ff m7}}
+
+test netlist-4.7 {a diode-side cascode just under 3 kT/q is a miss, the output one just over it is not} -body {
+    set results [dict create ff [corner-figures ea_v_d1 1.0075 ea_v_o1 1.0073] mismatch {sigma 2e-3}]
+    size::judge $results $targets {{name ff temp 85}}
+} -result {{headroom ff m5}}
+
+test netlist-4.8 {headroom fails on a missing node voltage} -body {
+    size::headroom {ea_v_x1 1.1 ea_v_x2 1.1 ea_v_d1 0.9} 1.3
+} -returnCodes error -result "figure ea_v_o1 is missing"
+
 test netlist-4.3 {a short mirror raises the cascode-bias stack} -body {
-    set results [dict create ff [corner-figures gain 900 ea_v_x2 1.20]]
+    set results [dict create ff [corner-figures gain 900 ea_v_x2 1.22]]
     set counts [size::adjust {n_vcpd 1 n_up 2} $results {{gain ff}} $targets {{name ff temp 85}}]
     dict get $counts n_vcpd
 } -result 2
 
-test netlist-4.4 {a short cascode cuts the pull-up} -body {
+test netlist-4.4 {a short output cascode cuts the pull-up} -body {
     set results [dict create ff [corner-figures gain 900 ea_v_x2 1.10 ea_v_o1 1.05]]
     set counts [size::adjust {n_vcpd 1 n_up 2} $results {{gain ff}} $targets {{name ff temp 85}}]
     dict get $counts n_up
+} -result 1
+
+test netlist-4.9 {a short diode-side cascode cuts the cascode-bias stack} -body {
+    set results [dict create ff [corner-figures ea_v_x1 1.10 ea_v_d1 1.05]]
+    set counts [size::adjust {n_vcpd 2 n_up 1} $results {{headroom ff m5}} $targets {{name ff temp 85}}]
+    dict get $counts n_vcpd
 } -result 1
 
 test netlist-4.5 {with no knob left the adjustment gives up} -body {

@@ -59,7 +59,7 @@ The tables sweep nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35, 0.5, 1, 2 and 4 um
 
 ## Error amplifier
 
-`ldo_ea` is a two-stage amplifier that runs from VIN. The first stage is an nfet_01v8_lvt pair at L = 4 um with a cascoded pfet_01v8_lvt mirror load, VREF on the diode side and the divider tap (VFB) on the output side. The second stage is a pfet_01v8_lvt common source at L = 1 um, without a cascode, that drives the pass gate (PG). Its nfet_01v8_lvt sink is biased from the IBIAS tree through a pseudo-resistor, and its gate is the port SINKG, where G2 will couple in the class-AB drive.
+`ldo_ea` is a two-stage amplifier that runs from VIN. The first stage is an nfet_01v8_lvt pair at L = 4 um with a cascoded pfet_01v8_lvt mirror load, VREF on the diode side and the divider tap (VFB) on the output side. The second stage is a pfet_01v8_lvt common source at L = 1 um, without a cascode, that drives the pass gate (PG). Its nfet_01v8_lvt sink mirrors the IBIAS tree when its gate (the port SINKG) sits at the IBIAS node. G2 will bias SINKG and couple in the class-AB drive, and until then the benches tie SINKG to IBIAS.
 
 | Port | Direction | Notes |
 |---|---|---|
@@ -69,7 +69,7 @@ The tables sweep nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35, 0.5, 1, 2 and 4 um
 | VREF | input | 0.6 V |
 | VFB | input | divider tap (V+) |
 | PG | output | pass gate |
-| SINKG | inout | sink gate, for the coupling capacitor of G2 |
+| SINKG | input | sink gate, biased and driven by G2 |
 
 `make size` prints the amplifier's DC gain, the gain at 10 Hz, the unity-gain frequency with 1.5 pF on PG, the pass-gate range over which the gain stays at 1,000 or more, the stage currents and the input offset sigma from 20 tt_mm samples. It writes them to `design/ldo/ea_report.txt`.
 
