@@ -69,8 +69,12 @@ proc spice::check_corner {path number corner} {
     return $corner
 }
 
-# Return the model lines of a corner; mismatch selects the _mm section
-proc spice::models {corner {mismatch 0}} {
+# Return the model lines of a corner; mismatch selects the _mm section.
+# A block with passives needs the corner's res and cap, which are not set up yet.
+proc spice::models {corner {mismatch 0} {passives 0}} {
+    if {$passives && ([dict exists $corner res] || [dict exists $corner cap])} {
+        error "corner [dict get $corner name]: res and cap corners are not set up for blocks with passives"
+    }
     set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     set library [file join $root $pdk libs.tech combined sky130.lib.spice]

@@ -1,0 +1,2 @@
+# limits fixture without corners, written for the tests
+kind = "analog"
