@@ -63,6 +63,10 @@ test eabench-1.11 {a garbled sweep fails the level lookup too} -body {
     eabench::gain_at_output [file join $cases garbled.txt] 0.5
 } -returnCodes error -match glob -result "*garbled.txt:2:*"
 
+test eabench-1.12 {a sweep of two points is too short} -body {
+    eabench::read_sweep [file join $cases short.txt]
+} -returnCodes error -match glob -result "*short.txt: the sweep has 2 points, too few"
+
 test eabench-2.1 {the hand gain multiplies both stages} -body {
     format %.1f [eabench::hand_gain {ea_gm_in 1e-6 ea_gds_in 1e-8 ea_gm_cas 1e-6 ea_gds_cas 1e-8
         ea_gds_mir 1e-8 ea_gm_up 2e-6 ea_gds_up 5e-8 ea_gds_sink 5e-8}]
