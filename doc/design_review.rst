@@ -144,7 +144,7 @@ The error amplifier as first built was given to a reviewer who had no part in it
    * - F4
      - medium
      - The DC gain falls to 113 to 203 with PG at VIN - 95 mV, the no-load pass gate at ff, where the vout, pm, gain_margin and startup rows are taken.
-     - Reported. ``make size`` now prints the gain with PG at 0.3 V and at VIN - 0.1 V (124 to 235). The 1,000 limit of R5 applies at 1 mA, where PG is low and the gain is 2710 or more. The no-load rows are open with the LDO.
+     - Judged at 1 mA. The 1,000 limit of R5 applies at 1 mA, where PG is low, and ``make size`` holds the gain with PG at 0.3 V to ``ea_gain`` by name (2710 or more, ``make size`` at tt, ss and ff). The gain with PG at VIN - 0.1 V (124 to 235) is printed and not judged, because the no-load rows are open with the LDO.
    * - F5
      - low
      - At ff the mirror's VSG was only 156 mV, so the diode-side cascode had 26 mV across it and the two mirror drains differed by 39 mV, which raised the systematic offset to 2.18 mV.

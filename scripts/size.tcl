@@ -13,11 +13,33 @@ namespace eval size {
         work       build/size
         sizes      design/ldo/sizes.tcl
         report     design/ldo/ea_report.txt
+        pending    signoff/pending
         iterations 4
         samples    20
         seed       20261224
     }
     variable boltzmann 8.617333e-5
+
+    # Pending key, label and unit of each kind of miss
+    variable kinds {
+        gain           {key ldo:spec:ea_gain label gain unit ""}
+        full_load_gain {key ldo:spec:psr_dc label "full-load gain" unit ""}
+        headroom       {key ldo:spec:ea_gain label headroom unit mV}
+        current        {key ldo:spec:iq label "current ratio" unit ""}
+    }
+
+    # Pass-gate level at the 1 mA load, where the gain limit applies as well
+    variable full_load_gate 0.3
+}
+
+# Return the tt-process corner, which the first counts and the mismatch run use
+proc size::typical {corners} {
+    foreach corner $corners {
+        if {[dict exists $corner process] && [dict get $corner process] eq "tt"} {
+            return $corner
+        }
+    }
+    error "corners [join [lmap corner $corners {dict get $corner name}] {, }] hold no tt-process corner"
 }
 
 # Return kT/q at a corner
@@ -26,10 +48,13 @@ proc size::thermal {corner} {
     return [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
 }
 
-# Return the VGS of a device at one current density, or "" off the table
+# Return the VGS of a device at one current density, or "" off the table.
+# Any other lookup error, such as a missing or damaged table, is raised.
 proc size::vgs {device corner length current width} {
     set density [expr {$current / $width}]
-    if {[catch {gmid::lookup $device [dict get $corner process] $length 0.3 id_w $density} point]} {
+    try {
+        set point [gmid::lookup $device [dict get $corner process] $length 0.3 id_w $density]
+    } trap {GMID RANGE} {} {
         return ""
     }
     return [dict get $point vgs]
@@ -44,7 +69,7 @@ proc size::first_counts {targets corners} {
     dict set counts n_sink [expr {max(1, round([dict get $targets ea_i2] / $unit_current))}]
 
     # input pair deep in weak inversion, and large enough for offset
-    set typical [lindex $corners 0]
+    set typical [size::typical $corners]
     set pair [dict get $units ea_nin]
     set length [dict get $pair l]
     lassign [gmid::range nfet_01v8_lvt [dict get $typical process] $length 0.3 gm_id] low high
@@ -122,7 +147,7 @@ proc size::simulate {folder counts targets corners} {
         lappend decks [netlist::write [file join $run bench.sp] \
             [eabench::open_loop $counts $targets $corner [spice::models $corner]]]
     }
-    set typical [lindex $corners 0]
+    set typical [size::typical $corners]
     set run [file join $folder mismatch]
     netlist::write [file join $run ldo_ea.spice] [netlist::ea $counts]
     lappend decks [netlist::write [file join $run bench.sp] \
@@ -141,10 +166,12 @@ proc size::simulate {folder counts targets corners} {
                 }
                 lappend offsets [dict get $figures ea_offset_$index]
             }
-            dict set results mismatch [dict create offsets $offsets sigma [pick::sigma $offsets]]
+            dict set results mismatch [dict create offsets $offsets sigma [pick::sigma $offsets] \
+                corner [dict get $typical name]]
             continue
         }
-        foreach key {ea_gain10_db ea_ugf_hz ea_offset_v ea_i1_a ea_i2_a ea_ibias_a ea_ivin_a ea_v_x1 ea_v_x2 ea_v_d1 ea_v_o1} {
+        foreach key {ea_gain10_db ea_ugf_hz ea_offset_v ea_pg_v ea_i1_a ea_i2_a ea_ibias_a ea_ivin_a
+                ea_v_x1 ea_v_x2 ea_v_d1 ea_v_o1 ea_v_tail} {
             if {![dict exists $figures $key]} {
                 error "$run: the bench printed no $key"
             }
@@ -156,19 +183,19 @@ proc size::simulate {folder counts targets corners} {
         dict set figures gain $slope
         dict set figures gain10 [expr {10 ** ([dict get $figures ea_gain10_db] / 20.0)}]
 
-        # gain near the no-load pass gate and at the 1 mA gate of the plan
+        # gain near the no-load pass gate and at the 1 mA gate
         set sweep [file join $run swing.txt]
         dict set figures gain_high [eabench::gain_at_output $sweep [expr {[dict get $targets vin] - 0.1}]]
-        dict set figures gain_low [eabench::gain_at_output $sweep 0.3]
+        dict set figures gain_low [eabench::gain_at_output $sweep $size::full_load_gate]
         dict set figures hand_gain [eabench::hand_gain $figures]
         dict set results $name $figures
     }
     return $results
 }
 
-# Return the source-drain voltages of the mirror and its cascodes
+# Return the drain-source voltages of the mirror, its cascodes, the tail and the sink
 proc size::headroom {figures vin} {
-    foreach key {ea_v_x1 ea_v_x2 ea_v_d1 ea_v_o1} {
+    foreach key {ea_v_x1 ea_v_x2 ea_v_d1 ea_v_o1 ea_v_tail ea_pg_v} {
         if {![dict exists $figures $key]} {
             error "figure $key is missing"
         }
@@ -177,15 +204,20 @@ proc size::headroom {figures vin} {
         m7 [expr {$vin - [dict get $figures ea_v_x1]}] \
         m8 [expr {$vin - [dict get $figures ea_v_x2]}] \
         m5 [expr {[dict get $figures ea_v_x1] - [dict get $figures ea_v_d1]}] \
-        m6 [expr {[dict get $figures ea_v_x2] - [dict get $figures ea_v_o1]}]]
+        m6 [expr {[dict get $figures ea_v_x2] - [dict get $figures ea_v_o1]}] \
+        mt [dict get $figures ea_v_tail] \
+        ms [dict get $figures ea_pg_v]]
 }
 
-# Return {corner gain} of the least DC gain
-proc size::least_gain {results corners} {
+# Return {corner gain} of the least figure, the DC gain unless named
+proc size::least_gain {results corners {key gain}} {
     set gains [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
-        dict set gains $name [dict get $results $name gain]
+        if {![dict exists $results $name $key]} {
+            error "corner $name has no $key figure"
+        }
+        dict set gains $name [dict get $results $name $key]
     }
     return [pick::least $gains]
 }
@@ -193,21 +225,29 @@ proc size::least_gain {results corners} {
 # Print one iteration's table and return the list of misses
 proc size::judge {results targets corners} {
     set misses {}
-    puts [format "  %-6s %8s %8s %8s %9s %17s %8s %8s %8s %8s" corner gain hand "10 Hz" "UGF MHz" "swing V" \
-        "I1 nA" "I2 nA" "Ivin nA" "offs mV"]
+    set limit [dict get $targets ea_gain]
+    puts [format "  %-6s %8s %8s %8s %8s %8s %9s %17s %8s %8s %8s %8s" corner gain hand "1 mA" "no load" \
+        "10 Hz" "UGF MHz" "swing V" "I1 nA" "I2 nA" "Ivin nA" "offs mV"]
     foreach corner $corners {
         set name [dict get $corner name]
         set figures [dict get $results $name]
         set swing [expr {[dict get $figures swing_low] eq "" ? "none" :
             [format "%.2f to %.2f" [dict get $figures swing_low] [dict get $figures swing_high]]}]
-        puts [format "  %-6s %8.0f %8.0f %8.0f %9.3f %17s %8.1f %8.1f %8.1f %8.2f" $name \
-            [dict get $figures gain] [dict get $figures hand_gain] [dict get $figures gain10] \
+        puts [format "  %-6s %8.0f %8.0f %8.0f %8.0f %8.0f %9.3f %17s %8.1f %8.1f %8.1f %8.2f" $name \
+            [dict get $figures gain] [dict get $figures hand_gain] [dict get $figures gain_low] \
+            [dict get $figures gain_high] [dict get $figures gain10] \
             [expr {[dict get $figures ea_ugf_hz] / 1e6}] $swing \
             [expr {[dict get $figures ea_i1_a] * 1e9}] [expr {[dict get $figures ea_i2_a] * 1e9}] \
             [expr {[dict get $figures ea_ivin_a] * 1e9}] [expr {[dict get $figures ea_offset_v] * 1e3}]]
-        if {[dict get $figures gain] < [dict get $targets ea_gain]} {
+        if {[dict get $figures gain] < $limit} {
             lappend misses [list gain $name]
         }
+
+        # the pass gate sits low at the full load, and the gain limit holds there too
+        if {[dict get $figures gain_low] < $limit} {
+            lappend misses [list full_load_gain $name]
+        }
+
         # subthreshold saturation needs about 3 kT/q across the device
         set room [expr {3 * [size::thermal $corner]}]
         dict for {device value} [size::headroom $figures [dict get $targets vin]] {
@@ -225,8 +265,135 @@ proc size::judge {results targets corners} {
     lassign [size::least_gain $results $corners] worst least
     puts [format "  least DC gain %.0f at %s" $least $worst]
     set sigma [dict get $results mismatch sigma]
-    puts [format "  offset sigma at %s under mismatch: %.2f mV" [dict get [lindex $corners 0] name] [expr {$sigma * 1e3}]]
+    puts [format "  offset sigma at %s under mismatch: %.2f mV" [dict get $results mismatch corner] [expr {$sigma * 1e3}]]
     return $misses
+}
+
+# Return the figure of one miss in the unit that its kind is judged in
+proc size::miss_figure {miss results targets} {
+    lassign $miss kind name item
+    set figures [dict get $results $name]
+    switch -- $kind {
+        gain {
+            return [dict get $figures gain]
+        }
+        full_load_gain {
+            return [dict get $figures gain_low]
+        }
+        headroom {
+            return [expr {1e3 * [dict get [size::headroom $figures [dict get $targets vin]] $item]}]
+        }
+        current {
+            set target [dict get $targets [string range $item 0 end-2]]
+            return [expr {[dict get $figures $item] / $target}]
+        }
+    }
+    error "unknown kind of miss: $kind"
+}
+
+# Return a line that says what one miss is
+proc size::miss_text {miss results targets corners} {
+    lassign $miss kind name item
+    set figure [size::miss_figure $miss $results $targets]
+    set limit [dict get $targets ea_gain]
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            set room [expr {3e3 * [size::thermal $corner]}]
+        }
+    }
+    switch -- $kind {
+        gain {
+            return [format "gain %.0f at %s, below the ea_gain target of %g" $figure $name $limit]
+        }
+        full_load_gain {
+            return [format "full-load gain %.0f at %s with PG at %g V, below the ea_gain target of %g" \
+                $figure $name $size::full_load_gate $limit]
+        }
+        headroom {
+            return [format "headroom of %s %.0f mV at %s, below 3 kT/q of %.0f mV" $item $figure $name $room]
+        }
+        current {
+            return [format "%s at %s is %.2f times its target, outside 0.5 to 2" $item $name $figure]
+        }
+    }
+}
+
+# Return the worst figure of each kind of miss, as a dict of kind to figure
+proc size::worst_misses {misses results targets} {
+    set worst [dict create]
+    foreach miss $misses {
+        set kind [lindex $miss 0]
+        set figure [size::miss_figure $miss $results $targets]
+
+        # a current ratio is worst farthest from 1, every other figure is worst at its least
+        if {$kind eq "current"} {
+            set badness [expr {max($figure, 1.0 / $figure)}]
+        } else {
+            set badness [expr {-$figure}]
+        }
+        if {![dict exists $worst $kind] || $badness > [lindex [dict get $worst $kind] 1]} {
+            dict set worst $kind [list $figure $badness]
+        }
+    }
+    return [dict map {kind pair} $worst {lindex $pair 0}]
+}
+
+# Read signoff/pending into a list of {key reason line}
+proc size::read_pending {path} {
+    if {![file readable $path]} {
+        error "$path: pending list is missing or unreadable"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_.*-]+(?::[A-Za-z0-9_.*-]+){0,2})\s+(\S.*)$} $line -> key reason]} {
+            error "$path:$number: cannot read pending row '$line' (expected a key such as ldo:spec:ea_gain and its reason)"
+        }
+        lappend rows [list $key [string trim $reason] $number]
+    }
+    return $rows
+}
+
+# Return {row problem}: the pending row that holds a kind's best figure, or why none does
+proc size::pending_row {kind figure rows} {
+    variable kinds
+    set key [dict get $kinds $kind key]
+    set label [dict get $kinds $kind label]
+    set unit [dict get $kinds $kind unit]
+    set expected [format "best %s %s%s" $label [size::figure_text $kind $figure] \
+        [expr {$unit eq "" ? "" : " $unit"}]]
+    set problem "no pending row $key gives '$expected'"
+    foreach row $rows {
+        lassign $row pattern reason
+        if {![string match $pattern $key]} {
+            continue
+        }
+        set phrase "best [string map {" " "\\s+"} $label]\\s+(\\S+)"
+        if {![regexp -nocase "\\m$phrase" $reason -> written]} {
+            set problem "pending row $pattern does not give its best figure as '$expected'"
+            continue
+        }
+        set written [string trimright $written ",;."]
+        if {![string is double -strict $written] || $written != $written
+                || abs($written - $figure) > 0.01 * abs($figure)} {
+            set problem "pending row $pattern gives 'best $label $written', this run's is '$expected'"
+            continue
+        }
+        return [list $row ""]
+    }
+    return [list "" $problem]
+}
+
+# Format a figure as the pending list gives it
+proc size::figure_text {kind figure} {
+    return [format [expr {$kind eq "current" ? "%.2f" : "%.0f"}] $figure]
 }
 
 # Move one count to mend the first headroom short at a corner that missed
@@ -269,17 +436,18 @@ proc size::adjust {counts results misses targets corners} {
     return ""
 }
 
-# Write sizes.tcl and the report
-proc size::write {counts targets results corners iteration misses} {
+# Write sizes.tcl and the report to the given paths
+proc size::write {sizes_path report_path counts targets results corners iteration notes} {
     variable options
     set text "# LDO sizes, generated by scripts/size.tcl from [dict get $options targets]; do not edit\n"
     append text "set sized_for {$targets}\n"
     append text "set sizes {ea {$counts}}\n"
-    netlist::write [dict get $options sizes] $text
+    netlist::write $sizes_path $text
 
+    set limit [dict get $targets ea_gain]
     set report "ldo_ea open-loop figures, generated by scripts/size.tcl (make size), iteration $iteration\n"
     append report "Schematic, kit models, pass gate held at VIN/2 with [dict get $targets ea_cgate] F on it.\n"
-    append report "Gain is the DC slope at the servo point, hand is gm/gds of both stages from the same\noperating point, and gain_10Hz is the .ac figure. SINKG is tied to IBIAS, because the\nsink-gate bias element comes with G2.\nSwing is the pass-gate range where the incremental gain is [dict get $targets ea_gain] or more.\n\n"
+    append report "Gain is the DC slope at the servo point, hand is gm/gds of both stages from the same\noperating point, and gain_10Hz is the .ac figure. SINKG is tied to IBIAS, because the\nsink-gate bias element comes with G2.\nSwing is the pass-gate range around the servo point over which the incremental gain\nstays at $limit or more.\n\n"
     append report [format "%-6s %9s %9s %9s %9s %9s %9s %8s %8s %8s %9s\n" corner gain hand gain_10Hz \
         UGF_MHz swing_lo swing_hi I1_nA I2_nA Ivin_nA offset_mV]
     foreach corner $corners {
@@ -292,44 +460,77 @@ proc size::write {counts targets results corners iteration misses} {
             [expr {[dict get $figures ea_i1_a] * 1e9}] [expr {[dict get $figures ea_i2_a] * 1e9}] \
             [expr {[dict get $figures ea_ivin_a] * 1e9}] [expr {[dict get $figures ea_offset_v] * 1e3}]]
     }
-    append report "\nGain along the pass-gate range\n"
-    append report [format "%-6s %14s %14s\n" corner "PG = 0.3 V" "PG = VIN-0.1 V"]
+    append report "\nGain along the pass-gate range. The 1 mA point is held to $limit as well, and the\nno-load point is printed only, because its rows come with the LDO.\n"
+    append report [format "%-6s %20s %22s\n" corner "PG = $size::full_load_gate V (1 mA)" "PG = VIN-0.1 V (no load)"]
     foreach corner $corners {
         set figures [dict get $results [dict get $corner name]]
-        append report [format "%-6s %14.0f %14.0f\n" [dict get $corner name] \
+        append report [format "%-6s %20.0f %22.0f\n" [dict get $corner name] \
             [dict get $figures gain_low] [dict get $figures gain_high]]
     }
-    append report "\nSource-drain voltage of the mirror (m7, m8) and its cascodes (m5, m6), mV\n"
-    append report [format "%-6s %7s %7s %7s %7s %9s\n" corner m7 m8 m5 m6 "3 kT/q"]
+    append report "\nVoltage across the mirror (m7, m8), its cascodes (m5, m6), the tail (mt)\nand the sink (ms), mV\n"
+    append report [format "%-6s %7s %7s %7s %7s %7s %7s %9s\n" corner m7 m8 m5 m6 mt ms "3 kT/q"]
     foreach corner $corners {
         set name [dict get $corner name]
         set headroom [size::headroom [dict get $results $name] [dict get $targets vin]]
-        append report [format "%-6s %7.0f %7.0f %7.0f %7.0f %9.0f\n" $name \
-            {*}[lmap device {m7 m8 m5 m6} {expr {[dict get $headroom $device] * 1e3}}] \
+        append report [format "%-6s %7.0f %7.0f %7.0f %7.0f %7.0f %7.0f %9.0f\n" $name \
+            {*}[lmap device {m7 m8 m5 m6 mt ms} {expr {[dict get $headroom $device] * 1e3}}] \
             [expr {3e3 * [size::thermal $corner]}]]
     }
     lassign [size::least_gain $results $corners] worst least
     append report [format "\nLeast DC gain: %.0f at %s\n" $least $worst]
+    lassign [size::least_gain $results $corners gain_low] worst least
+    append report [format "Least full-load gain: %.0f at %s\n" $least $worst]
     append report [format "Input-referred offset sigma, %d samples at %s (seed %s): %.2f mV\n" \
-        [dict get $options samples] [dict get [lindex $corners 0] name] [dict get $options seed] \
+        [dict get $options samples] [dict get [size::typical $corners] name] [dict get $options seed] \
         [expr {[dict get $results mismatch sigma] * 1e3}]]
     append report "Counts: $counts\n"
-    if {[llength $misses] == 0} {
+    if {[llength $notes] == 0} {
         append report "Misses: none\n"
     } else {
-        append report "Misses: [join $misses {; }]\n"
+        append report [join $notes \n]\n
     }
-    netlist::write [dict get $options report] $report
+    netlist::write $report_path $report
 }
 
 proc size::volts {value} {
     return [expr {$value eq "" ? "none" : [format %.3f $value]}]
 }
 
+# Sort the misses into pending ones and open ones; return {notes open}
+proc size::classify {misses results targets corners rows pending_path} {
+    variable kinds
+    set worst [size::worst_misses $misses $results $targets]
+    set notes {}
+    set open 0
+    foreach kind [dict keys $kinds] {
+        if {![dict exists $worst $kind]} {
+            continue
+        }
+        set figure [dict get $worst $kind]
+        lassign [size::pending_row $kind $figure $rows] row problem
+        foreach miss $misses {
+            if {[lindex $miss 0] ne $kind} {
+                continue
+            }
+            set text [size::miss_text $miss $results $targets $corners]
+            if {$row eq ""} {
+                lappend notes "Miss: $text"
+                incr open
+            } else {
+                lappend notes "Pending: $text ([lindex $row 0] at $pending_path:[lindex $row 2])"
+            }
+        }
+        if {$row eq ""} {
+            lappend notes "  $problem in $pending_path"
+        }
+    }
+    return [list $notes $open]
+}
+
 proc size::main {arguments} {
     variable options
     if {[llength $arguments] % 2} {
-        error "usage: size.tcl ?-targets FILE? ?-limits FILE? ?-tables DIR? ?-work DIR? ?-sizes FILE? ?-report FILE? ?-iterations N?"
+        error "usage: size.tcl ?-targets FILE? ?-limits FILE? ?-tables DIR? ?-work DIR? ?-sizes FILE? ?-report FILE? ?-pending FILE? ?-iterations N?"
     }
     foreach {option value} $arguments {
         set key [string trimleft $option -]
@@ -340,6 +541,7 @@ proc size::main {arguments} {
     }
     set targets [targets::read [dict get $options targets]]
     set corners [spice::corners [dict get $options limits]]
+    set rows [size::read_pending [dict get $options pending]]
     gmid::configure -dir [dict get $options tables]
     puts "size: targets from [dict get $options targets], corners [join [lmap corner $corners {dict get $corner name}] {, }]"
 
@@ -361,16 +563,32 @@ proc size::main {arguments} {
         }
         set counts $next
     }
-    size::write $counts $targets $results $corners $iteration $misses
-    if {[llength $misses] > 0} {
-        puts "size: misses after $iteration iterations: [join $misses {; }]"
+
+    lassign [size::classify $misses $results $targets $corners $rows [dict get $options pending]] notes open
+    foreach note $notes {
+        puts "size: [string trimleft $note]"
     }
+
+    # keep the given sizes and report as they are when a miss is not pending
+    if {$open > 0} {
+        set folder [file join [dict get $options work] missed]
+        set sizes_path [file join $folder sizes.tcl]
+        set report_path [file join $folder ea_report.txt]
+        size::write $sizes_path $report_path $counts $targets $results $corners $iteration $notes
+        puts "size: $open misses after $iteration iterations are not in [dict get $options pending], so [dict get $options sizes] and [dict get $options report] are left as they were"
+        puts "size: this run's sizes and report are in $sizes_path and $report_path"
+        return 1
+    }
+    file delete -force [file join [dict get $options work] missed]
+    size::write [dict get $options sizes] [dict get $options report] $counts $targets $results $corners $iteration $notes
     puts "size: wrote [dict get $options sizes] and [dict get $options report]"
+    return 0
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "size.tcl"} {
-    if {[catch {size::main $argv} message]} {
-        puts stderr "size: $message"
+    if {[catch {size::main $argv} status]} {
+        puts stderr "size: $status"
         exit 1
     }
+    exit $status
 }

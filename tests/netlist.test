@@ -103,36 +103,37 @@ test netlist-3.1 {the least DC gain is found in either corner order} -body {
 
 test netlist-3.2 {a corner without a gain fails} -body {
     size::least_gain {tt {gain 3323}} {{name tt} {name ss}}
-} -returnCodes error -match glob -result "*ss*"
+} -returnCodes error -result "corner ss has no gain figure"
 
 # Figures of one corner that pass every judgement
 proc corner-figures {args} {
     set figures {gain 3000 hand_gain 3000 gain10 2000 ea_ugf_hz 1.5e6 swing_low 0.1 swing_high 1.1
         ea_i1_a 50e-9 ea_i2_a 150e-9 ea_ivin_a 230e-9 ea_offset_v 1e-3
-        ea_v_x1 1.10 ea_v_x2 1.10 ea_v_d1 0.85 ea_v_o1 0.80}
+        ea_v_x1 1.10 ea_v_x2 1.10 ea_v_d1 0.85 ea_v_o1 0.80 ea_v_tail 0.20 ea_pg_v 0.65
+        gain_low 3000 gain_high 200}
     return [dict merge $figures $args]
 }
 
 test netlist-4.1 {a gain just under the target is a miss, just over it is not} -body {
     set results [dict create tt [corner-figures gain 999.9] ss [corner-figures gain 1000.1] \
-        mismatch {sigma 2e-3}]
+        mismatch {sigma 2e-3 corner tt}]
     size::judge $results $targets {{name tt temp 27} {name ss temp -40}}
 } -result {{gain tt}}
 
 test netlist-4.2 {a stage current just outside 0.5 to 2 times its target is a miss} -body {
     set results [dict create tt [corner-figures ea_i1_a 24.9e-9] ss [corner-figures ea_i1_a 25.1e-9] \
-        ff [corner-figures ea_i2_a 300.1e-9] mismatch {sigma 2e-3}]
+        ff [corner-figures ea_i2_a 300.1e-9] mismatch {sigma 2e-3 corner tt}]
     size::judge $results $targets {{name tt temp 27} {name ss temp -40} {name ff temp 85}}
 } -result {{current tt ea_i1_a} {current ff ea_i2_a}}
 
 # 3 kT/q at 85 C is 92.6 mV
 test netlist-4.6 {a mirror just under 3 kT/q is a miss, just over it is not} -body {
-    set results [dict create ff [corner-figures ea_v_x1 1.2075 ea_v_x2 1.2073] mismatch {sigma 2e-3}]
+    set results [dict create ff [corner-figures ea_v_x1 1.2075 ea_v_x2 1.2073] mismatch {sigma 2e-3 corner tt}]
     size::judge $results $targets {{name ff temp 85}}
 } -result {{headroom ff m7}}
 
 test netlist-4.7 {a diode-side cascode just under 3 kT/q is a miss, the output one just over it is not} -body {
-    set results [dict create ff [corner-figures ea_v_d1 1.0075 ea_v_o1 1.0073] mismatch {sigma 2e-3}]
+    set results [dict create ff [corner-figures ea_v_d1 1.0075 ea_v_o1 1.0073] mismatch {sigma 2e-3 corner tt}]
     size::judge $results $targets {{name ff temp 85}}
 } -result {{headroom ff m5}}
 

@@ -30,14 +30,25 @@ Set `JOBS` to the number of ngspice runs that may go at once (default 2). Every 
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | Tables | `make tables` | kit models | `build/tables/DEVICE/CORNER_L<L>_vds<VDS>.tbl` |
-| Size | `make size` | `targets/ldo.tcl`, tables, `signoff/ldo.limits.toml` | `design/ldo/sizes.tcl`, `design/ldo/ea_report.txt` |
+| Size | `make size` | `targets/ldo.tcl`, tables, `signoff/ldo.limits.toml`, `signoff/pending` | `design/ldo/sizes.tcl`, `design/ldo/ea_report.txt`, or `build/size/missed/` on a miss |
 | Netlist | `make netlist` | sizes, targets | `design/ldo/ldo_ea.spice` |
 | Layout | `make layout` | sizes, `cells/*.mag` | `build/gds/ldo_ea.gds` |
 | Sign-off | `make signoff` | all of the above | `build/signoff/` |
 
 The tables sweep nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35, 0.5, 1, 2 and 4 um and |VDS| = 0.1, 0.3 and 0.6 V, over |VGS| from 0 to 1.3 V in 10 mV steps, at tt (27 C), ss (-40 C) and ff (85 C). Each table holds VGS, ID/W, gm/ID, gm/gds, fT and Cgg/W. `lib/gmid.tcl` interpolates in them by gm/ID, ID/W or VGS, and between the L and VDS grid points.
 
-`make size` picks the first counts of every leaf cell from the tables and then simulates the schematic at each corner of the locked limits. Each iteration writes its netlist into a folder of its own (`build/size/iterationN/`), so it simulates exactly the sizes it has just chosen. The loop is bounded by a count. `sizes.tcl` records the targets it was sized for, and `make netlist` fails when `targets/ldo.tcl` differs from them. A missing or garbled targets file fails with the file and line.
+`make size` picks the first counts of every leaf cell from the tables and then simulates the schematic at each corner of the locked limits. Each iteration writes its netlist into a folder of its own (`build/size/iterationN/`), so it simulates exactly the sizes it has just chosen. The loop is bounded by a count. `sizes.tcl` records the targets it was sized for, and `make netlist` fails when `targets/ldo.tcl` differs from them. A missing or garbled targets file fails with the file and line. A gm/ID table that is missing, cut short or garbled fails with the table's file and line, while a current density off the table only rules out that choice.
+
+At every corner `make size` holds the DC gain at the servo point and the gain with PG at 0.3 V (the 1 mA load) to `ea_gain`, each stage current to 0.5 to 2 times its target, and the drain-source voltage of the mirror, its cascodes, the tail and the sink to 3 kT/q or more. The gain with PG at VIN - 0.1 V (no load) is printed and not judged, because its rows come with the LDO. Each miss is printed. When a miss is left, `make size` exits with status 1, leaves `design/ldo/sizes.tcl` and `design/ldo/ea_report.txt` as they were, and writes that run's sizes and report to `build/size/missed/`, so `make` and CI stop there.
+
+An unmet figure may stand only in `signoff/pending`. A miss is printed as pending, and the files are written, when a row of the pending list matches its key and its reason gives the run's worst figure of that kind, to within 1 %:
+
+| Miss | Pending key | Best figure in the reason (example) |
+|---|---|---|
+| DC gain at the servo point | `ldo:spec:ea_gain` | `best gain 2826` |
+| headroom of a device | `ldo:spec:ea_gain` | `best headroom 80 mV` |
+| gain with PG at 0.3 V | `ldo:spec:psr_dc` | `best full-load gain 2710` |
+| stage current | `ldo:spec:iq` | `best current ratio 2.10` |
 
 ## Targets
 
