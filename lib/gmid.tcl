@@ -20,7 +20,7 @@ proc gmid::configure {args} {
         return [list -dir $dir -scale $scale]
     }
     if {[llength $args] % 2} {
-        error "gmid: option [lindex $args end] has no value"
+        throw {GMID ARGUMENT} "gmid: option [lindex $args end] has no value"
     }
     foreach {option value} $args {
         switch -- $option {
@@ -30,21 +30,22 @@ proc gmid::configure {args} {
             }
             -scale {
                 if {$value ni {log linear}} {
-                    error "gmid: -scale must be log or linear, not $value"
+                    throw {GMID ARGUMENT} "gmid: -scale must be log or linear, not $value"
                 }
                 set scale $value
             }
             default {
-                error "gmid: unknown option $option (expected -dir or -scale)"
+                throw {GMID ARGUMENT} "gmid: unknown option $option (expected -dir or -scale)"
             }
         }
     }
     return
 }
 
-# Accept decimal numbers only, so that nan, inf and hex are refused
+# Accept finite decimal numbers only, so that nan, inf, hex and 1e400 are refused
 proc gmid::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+        && abs(double($text)) <= 1.7976931348623157e308}]
 }
 
 proc gmid::grid {} {
@@ -53,9 +54,27 @@ proc gmid::grid {} {
     return [list l $lengths vds $drains]
 }
 
+proc gmid::name {device corner length drain} {
+    return $device/${corner}_L${length}_vds$drain.tbl
+}
+
 proc gmid::path {device corner length drain} {
     variable dir
-    return [file join $dir $device ${corner}_L${length}_vds$drain.tbl]
+    return [file join $dir [name $device $corner $length $drain]]
+}
+
+# Name the make command that rebuilds the tables in the current folder
+proc gmid::remedy {} {
+    variable dir
+    if {$dir eq "build/tables"} {
+        return "make tables"
+    }
+    return "make tables TABLES_DIR=$dir"
+}
+
+# Raise a table fault that rebuilding the table mends
+proc gmid::damaged {where text} {
+    throw {GMID TABLE} "$where: $text (remove the file and run [remedy])"
 }
 
 # Read one table into {rows lines header} and cache it by path
@@ -67,13 +86,24 @@ proc gmid::load {device corner length drain} {
         return [dict get $cache $path]
     }
     if {![file exists $path]} {
-        error "$path: table is missing (build it with make tables)"
+        throw {GMID TABLE} "$path: table is missing (build it with [remedy])"
     }
     if {[catch {open $path} handle]} {
-        error "$path: cannot read table: $handle"
+        throw {GMID TABLE} "$path: cannot read table: $handle"
     }
     set text [read $handle]
     close $handle
+    if {$text eq ""} {
+        damaged $path "table is empty"
+    }
+
+    # Every line the sweep script writes ends in a newline, so a last line
+    # without one was cut off while the file was written or copied
+    set allLines [split [string trimright $text \n] \n]
+    if {[string index $text end] ne "\n"} {
+        set where [expr {[string match #* [lindex $allLines end]] ? "header line" : "row"}]
+        damaged $path:[llength $allLines] "table ends in the middle of a $where"
+    }
 
     set expected [list device sky130_fd_pr__$device corner $corner \
         l $length vds $drain columns $columns]
@@ -82,17 +112,17 @@ proc gmid::load {device corner length drain} {
     set rows {}
     set lines {}
     set lineNumber 0
-    foreach line [split [string trimright $text \n] \n] {
+    foreach line $allLines {
         incr lineNumber
         if {$lineNumber == 1} {
             if {![string match "# gm/ID table*" $line]} {
-                error "$path:1: header missing (expected \"# gm/ID table\")"
+                throw {GMID TABLE} "$path:1: header missing (expected \"# gm/ID table\")"
             }
             continue
         }
         if {[string match #* $line]} {
             if {[llength $rows]} {
-                error "$path:$lineNumber: header line after the data rows"
+                throw {GMID TABLE} "$path:$lineNumber: header line after the data rows"
             }
             set fields [string trim [string range $line 1 end]]
             set key [lindex [split $fields] 0]
@@ -101,38 +131,67 @@ proc gmid::load {device corner length drain} {
             continue
         }
         if {[string trim $line] eq ""} {
-            error "$path:$lineNumber: blank line in table"
+            throw {GMID TABLE} "$path:$lineNumber: blank line in table"
         }
 
         # Check the header once the first row is reached
         if {![llength $rows]} {
             check-header $path $header $headerLines $expected $lineNumber
+            lassign [sweep $path $header $headerLines $lineNumber] start stop step count
+            set tolerance [expr {$step / 100.0}]
         }
 
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != [llength $columns]} {
-            error "$path:$lineNumber: expected [llength $columns] columns, found [llength $fields]"
+            throw {GMID TABLE} "$path:$lineNumber: expected [llength $columns] columns, found [llength $fields]"
         }
         foreach field $fields column $columns {
             if {![number $field]} {
-                error "$path:$lineNumber: $column is not a number: $field"
+                throw {GMID TABLE} "$path:$lineNumber: $column is not a number: $field"
             }
         }
-        lassign $fields vgs id_w
-        if {$id_w <= 0} {
-            error "$path:$lineNumber: id_w is not positive: $id_w"
+
+        # Every column but vgs must be positive, because the blend over L takes its logarithm
+        foreach field [lrange $fields 1 end] column [lrange $columns 1 end] {
+            if {$field <= 0} {
+                throw {GMID TABLE} "$path:$lineNumber: $column is not positive: $field"
+            }
         }
+        set vgs [lindex $fields 0]
         if {[llength $rows] && $vgs <= [lindex $rows end 0]} {
-            error "$path:$lineNumber: vgs $vgs does not rise above the row before"
+            throw {GMID TABLE} "$path:$lineNumber: vgs $vgs does not rise above the row before"
+        }
+
+        # Hold the rows to the declared sweep
+        if {[llength $rows] == $count} {
+            throw {GMID TABLE} "$path:$lineNumber: row beyond the $count rows that the sweep line declares"
+        }
+        if {![llength $rows]} {
+            if {abs($vgs - $start) > $tolerance} {
+                damaged $path:$lineNumber [format "first vgs %g differs from the sweep start %g" $vgs $start]
+            }
+        } else {
+            set previous [lindex $rows end 0]
+            if {abs($vgs - $previous - $step) > $tolerance} {
+                damaged $path:$lineNumber [format "vgs steps from %g to %g, the sweep line declares a step of %g" \
+                    $previous $vgs $step]
+            }
         }
         lappend rows $fields
         lappend lines $lineNumber
     }
-    if {[llength $rows] < 2} {
-        if {![llength $rows]} {
-            check-header $path $header $headerLines $expected [expr {$lineNumber + 1}]
-        }
-        error "$path:$lineNumber: table has fewer than 2 rows"
+    if {![llength $rows]} {
+        check-header $path $header $headerLines $expected [expr {$lineNumber + 1}]
+        lassign [sweep $path $header $headerLines [expr {$lineNumber + 1}]] start stop step count
+        damaged $path:$lineNumber "table has no rows, the sweep line declares $count"
+    }
+    set last [lindex $rows end 0]
+    if {[llength $rows] < $count} {
+        damaged $path:$lineNumber [format "table stops at vgs %g after %d rows, the sweep line declares %d rows up to %g" \
+            $last [llength $rows] $count $stop]
+    }
+    if {abs($last - $stop) > $tolerance} {
+        damaged $path:$lineNumber [format "last vgs %g differs from the sweep stop %g" $last $stop]
     }
 
     set table [dict create path $path rows $rows lines $lines \
@@ -145,16 +204,41 @@ proc gmid::load {device corner length drain} {
 proc gmid::check-header {path header headerLines expected lineNumber} {
     foreach {key value} $expected {
         if {![dict exists $header $key]} {
-            error "$path:$lineNumber: header lacks \"# $key\""
+            throw {GMID TABLE} "$path:$lineNumber: header lacks \"# $key\""
         }
         set found [dict get $header $key]
         set match [expr {$key in {l vds}
             ? [number $found] && $found == $value
             : $found eq $value}]
         if {!$match} {
-            error "$path:[dict get $headerLines $key]: header names $key $found, expected $value"
+            throw {GMID TABLE} "$path:[dict get $headerLines $key]: header names $key $found, expected $value"
         }
     }
+}
+
+# Return the declared sweep {start stop step rows} of a table header
+proc gmid::sweep {path header headerLines lineNumber} {
+    if {![dict exists $header sweep]} {
+        damaged $path:$lineNumber "header lacks \"# sweep\""
+    }
+    set text [dict get $header sweep]
+    set where $path:[dict get $headerLines sweep]
+    set fields [regexp -all -inline {\S+} $text]
+    if {[llength $fields] != 4 || ![number [lindex $fields 0]] || ![number [lindex $fields 1]]
+            || ![number [lindex $fields 2]] || ![string is digit -strict [lindex $fields 3]]} {
+        throw {GMID TABLE} "$where: sweep line must read \"# sweep START STOP STEP ROWS\", found \"# sweep $text\""
+    }
+    lassign $fields start stop step count
+    set count [scan $count %d]
+    if {$step <= 0 || $stop <= $start || $count < 2} {
+        throw {GMID TABLE} "$where: sweep $text must rise from START to STOP in a positive STEP over 2 rows or more"
+    }
+    set end [expr {$start + ($count - 1) * $step}]
+    if {abs($end - $stop) > $step / 100.0} {
+        throw {GMID TABLE} [format "%s: sweep %s does not add up, %d rows of %g from %g end at %g" \
+            $where $text $count $step $start $end]
+    }
+    return [list [expr {double($start)}] [expr {double($stop)}] [expr {double($step)}] $count]
 }
 
 # Find the usable row span of each lookup column.
@@ -169,7 +253,7 @@ proc gmid::spans {table} {
     for {set index 1} {$index <= $last} {incr index} {
         if {[lindex $rows $index 1] <= [lindex $rows $index-1 1]} {
             set line [lindex [dict get $table lines] $index]
-            error "$path:$line: id_w does not rise with vgs"
+            throw {GMID TABLE} "$path:$line: id_w does not rise with vgs"
         }
     }
 
@@ -185,7 +269,7 @@ proc gmid::spans {table} {
     }
     if {$end == $peak} {
         set line [lindex [dict get $table lines] $peak]
-        error "$path:$line: gm_id does not fall after its peak"
+        throw {GMID TABLE} "$path:$line: gm_id does not fall after its peak"
     }
     return [list vgs [list 0 $last] id_w [list 0 $last] gm_id [list $peak $end]]
 }
@@ -212,7 +296,7 @@ proc gmid::interpolate {table by value} {
     lassign [extent $table $by] low high lowLine highLine
     if {$value < $low || $value > $high} {
         set line [expr {$value < $low ? $lowLine : $highLine}]
-        error [format "%s:%d: %s %s is outside %.4g to %.4g" \
+        throw {GMID RANGE} [format "%s:%d: %s %s is outside %.4g to %.4g" \
             [dict get $table path] $line $by $value $low $high]
     }
 
@@ -279,30 +363,38 @@ proc gmid::neighbours {grid value {log 0}} {
     return {}
 }
 
-proc gmid::lookup {device corner length drain by value} {
+# Check the arguments of a lookup, or of a range when value is left out
+proc gmid::check-arguments {device corner length drain by args} {
     variable devices
     variable corners
+    variable keys
+    if {$device ni $devices} {
+        throw {GMID ARGUMENT} "gmid: unknown device $device (expected one of: $devices)"
+    }
+    if {$corner ni $corners} {
+        throw {GMID ARGUMENT} "gmid: unknown corner $corner (expected one of: $corners)"
+    }
+    if {$by ni $keys} {
+        throw {GMID ARGUMENT} "gmid: cannot look up by $by (expected one of: $keys)"
+    }
+    set numbers [list l $length vds $drain]
+    if {[llength $args]} {
+        lappend numbers $by [lindex $args 0]
+    }
+    foreach {name number} $numbers {
+        if {![number $number]} {
+            throw {GMID ARGUMENT} "gmid: $name is not a number: $number"
+        }
+    }
+}
+
+proc gmid::lookup {device corner length drain by value} {
     variable lengths
     variable drains
-    variable keys
     variable columns
     variable scale
 
-    # Check the arguments
-    if {$device ni $devices} {
-        error "gmid: unknown device $device (expected one of: $devices)"
-    }
-    if {$corner ni $corners} {
-        error "gmid: unknown corner $corner (expected one of: $corners)"
-    }
-    if {$by ni $keys} {
-        error "gmid: cannot look up by $by (expected one of: $keys)"
-    }
-    foreach {name number} [list l $length vds $drain $by $value] {
-        if {![number $number]} {
-            error "gmid: $name is not a number: $number"
-        }
-    }
+    check-arguments $device $corner $length $drain $by $value
 
     # Reject L and VDS beyond the grid at the nearest edge table
     set lengthPoints [neighbours $lengths $length [expr {$scale eq "log"}]]
@@ -315,9 +407,18 @@ proc gmid::lookup {device corner length drain by value} {
         set edgeLength [nearest $lengths $length]
         set edgeDrain [nearest $drains $drain]
         set table [load $device $corner $edgeLength $edgeDrain]
-        error [format "%s:%d: %s %s is outside %s to %s" [dict get $table path] \
+        throw {GMID GRID} [format "%s:%d: %s %s is outside %s to %s" [dict get $table path] \
             [dict get $table headerLines $name] $name $number \
             [lindex $grid 0] [lindex $grid end]]
+    }
+
+    # Read every table of the blend before any interpolation, so that a
+    # value off one table is never reported while another table is damaged
+    set blendTables {}
+    foreach {gridDrain drainWeight} $drainPoints {
+        foreach {gridLength lengthWeight} $lengthPoints {
+            dict set blendTables $gridLength $gridDrain [load $device $corner $gridLength $gridDrain]
+        }
     }
 
     # Blend over L at each VDS, then over VDS.
@@ -335,7 +436,7 @@ proc gmid::lookup {device corner length drain by value} {
             dict set blend $name 0.0
         }
         foreach {gridLength lengthWeight} $lengthPoints {
-            set table [load $device $corner $gridLength $gridDrain]
+            set table [dict get $blendTables $gridLength $gridDrain]
             set point [interpolate $table $by $value]
             foreach name $columns {
                 set number [dict get $point $name]
@@ -377,14 +478,11 @@ proc gmid::nearest {grid value} {
 proc gmid::range {device corner length drain by} {
     variable lengths
     variable drains
-    variable keys
-    if {$by ni $keys} {
-        error "gmid: cannot look up by $by (expected one of: $keys)"
-    }
+    check-arguments $device $corner $length $drain $by
     set lengthPoints [neighbours $lengths $length]
     set drainPoints [neighbours $drains $drain]
     if {[llength $lengthPoints] != 2 || [llength $drainPoints] != 2} {
-        error "gmid: range needs l and vds on the grid ($lengths, $drains)"
+        throw {GMID ARGUMENT} "gmid: range needs l and vds on the grid ($lengths, $drains)"
     }
     set table [load $device $corner [lindex $lengthPoints 0] [lindex $drainPoints 0]]
     return [lrange [extent $table $by] 0 1]

@@ -152,6 +152,32 @@ proc row-line {path column value} {
     return 0
 }
 
+# Return the fields of the first row whose column matches a value
+proc table-row {path column value} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set index [lsearch {vgs id_w gm_id gm_gds ft cgg_w} $column]
+    foreach line $lines {
+        if {![string match #* $line] && [lindex $line $index] == $value} {
+            return $line
+        }
+    }
+    error "$path has no row with $column $value"
+}
+
+# Return the columns where a lookup differs from a row of a table file by
+# more than a relative tolerance
+proc row-differences {point row {tolerance 0}} {
+    set differ {}
+    foreach column {vgs id_w gm_id gm_gds ft cgg_w} value $row {
+        if {![dict exists $point $column] || ![close-to [dict get $point $column] $value $tolerance]} {
+            lappend differ "$column lookup [expr {[dict exists $point $column] ? [dict get $point $column] : {none}}] row $value"
+        }
+    }
+    return $differ
+}
+
 proc within {value a b} {
     set low [expr {min($a, $b)}]
     set high [expr {max($a, $b)}]
@@ -165,6 +191,14 @@ proc close-to {a b tolerance} {
 proc lookup-error {args} {
     catch {gmid::lookup {*}$args} message
     return $message
+}
+
+# Return the error code and message of a failing call
+proc fault {args} {
+    if {![catch {uplevel 1 $args} message options]} {
+        return [list none $message]
+    }
+    return [list [dict get $options -errorcode] $message]
 }
 
 set nfetL1 [table-path nfet_01v8_lvt tt 1 0.3]
@@ -184,8 +218,13 @@ test gmid-1.3 {a table has its header and 131 rows from 0 to 1.3 V} -body {
     set handle [open $nfetL1]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    list [lrange $lines 2 8] [llength $lines] [lindex $lines 9 0] [lindex $lines end 0]
-} -result {{{# device sky130_fd_pr__nfet_01v8_lvt} {# corner tt} {# temp 27} {# l 1} {# vds 0.3} {# w 5} {# columns vgs id_w gm_id gm_gds ft cgg_w}} 140 0.000 1.300}
+    list [lrange $lines 2 9] [llength $lines] [lindex $lines 10 0] [lindex $lines end 0]
+} -result {{{# device sky130_fd_pr__nfet_01v8_lvt} {# corner tt} {# temp 27} {# l 1} {# vds 0.3} {# w 5} {# columns vgs id_w gm_id gm_gds ft cgg_w} {# sweep 0 1.3 0.01 131}} 141 0.000 1.300}
+
+test gmid-1.4 {the sweep script lists the 90 tables that make builds} -body {
+    set names [exec $tclsh [file join $root scripts tables.tcl] -list]
+    list [llength $names] [lindex $names 0] [lindex $names end]
+} -result {90 nfet_01v8_lvt/tt_L0.35_vds0.1.tbl pfet_01v8_lvt/ff_L4_vds0.6.tbl}
 
 # Table against single-device simulation
 
@@ -217,27 +256,31 @@ test gmid-3.1 {gm_id just above the peak fails at the peak row} -body {
 test gmid-3.2 {gm_id just below the last row fails at the last row} -body {
     lassign [gmid::range nfet_01v8_lvt tt 1 0.3 gm_id] low high
     lookup-error nfet_01v8_lvt tt 1 0.3 gm_id [expr {$low * 0.999}]
-} -match glob -result "$nfetL1:140: gm_id * is outside * to *"
+} -match glob -result "$nfetL1:141: gm_id * is outside * to *"
 
-test gmid-3.3 {gm_id at both ends of its range succeeds} -body {
+# The bottom end is reached at an interpolation fraction of 1, which may
+# differ from the row in the last bit, so it is held to 1e-12
+test gmid-3.3 {gm_id at the top of its range returns the peak row, at the bottom the vgs 1.3 row} -body {
     lassign [gmid::range nfet_01v8_lvt tt 1 0.3 gm_id] low high
-    list [dict get [gmid::lookup nfet_01v8_lvt tt 1 0.3 gm_id $high] gm_id] \
-        [dict get [gmid::lookup nfet_01v8_lvt tt 1 0.3 gm_id $low] vgs]
-} -match glob -result {* 1.3}
+    set top [gmid::lookup nfet_01v8_lvt tt 1 0.3 gm_id $high]
+    set bottom [gmid::lookup nfet_01v8_lvt tt 1 0.3 gm_id $low]
+    list [row-differences $top [table-row $nfetL1 gm_id $high]] \
+        [row-differences $bottom [table-row $nfetL1 vgs 1.3] 1e-12] [format %.12g [dict get $bottom vgs]]
+} -result {{} {} 1.3}
 
 test gmid-3.4 {vgs just above 1.3 V fails at the last row} -body {
     lookup-error nfet_01v8_lvt tt 1 0.3 vgs 1.301
-} -result "$nfetL1:140: vgs 1.301 is outside 0 to 1.3"
+} -result "$nfetL1:141: vgs 1.301 is outside 0 to 1.3"
 
 test gmid-3.5 {vgs just below 0 V fails at the first row} -body {
     lookup-error nfet_01v8_lvt tt 1 0.3 vgs -0.001
-} -result "$nfetL1:10: vgs -0.001 is outside 0 to 1.3"
+} -result "$nfetL1:11: vgs -0.001 is outside 0 to 1.3"
 
 test gmid-3.6 {id_w just past each end fails at that end} -body {
     lassign [gmid::range pfet_01v8_lvt tt 2 0.6 id_w] low high
     set path [table-path pfet_01v8_lvt tt 2 0.6]
-    list [string match "$path:10: id_w *" [lookup-error pfet_01v8_lvt tt 2 0.6 id_w [expr {$low * 0.99}]]] \
-        [string match "$path:140: id_w *" [lookup-error pfet_01v8_lvt tt 2 0.6 id_w [expr {$high * 1.01}]]]
+    list [string match "$path:11: id_w *" [lookup-error pfet_01v8_lvt tt 2 0.6 id_w [expr {$low * 0.99}]]] \
+        [string match "$path:141: id_w *" [lookup-error pfet_01v8_lvt tt 2 0.6 id_w [expr {$high * 1.01}]]]
 } -result {1 1}
 
 test gmid-3.7 {L just above 4 um fails at the L 4 table} -body {
@@ -258,7 +301,7 @@ test gmid-3.10 {a gm_id above the peak of one blended table fails at that table}
     lassign [gmid::range nfet_01v8_lvt tt 0.5 0.3 gm_id] low high
     lassign [gmid::range nfet_01v8_lvt tt 1 0.3 gm_id] lowLong highLong
     lookup-error nfet_01v8_lvt tt 0.75 0.3 gm_id [expr {($high + $highLong) / 2}]
-} -match glob -result "[table-path nfet_01v8_lvt tt 0.5 0.3]:10: gm_id * is outside * to 28.46"
+} -match glob -result "[table-path nfet_01v8_lvt tt 0.5 0.3]:11: gm_id * is outside * to 28.46"
 
 # Missing and garbled tables
 
@@ -269,11 +312,23 @@ test gmid-4.1 {a table directory without tables fails naming the file} -setup {
     lookup-error nfet_01v8_lvt tt 1 0.3 vgs 0.6
 } -cleanup {
     gmid::configure -dir $tables
-} -result "[file join $work empty nfet_01v8_lvt tt_L1_vds0.3.tbl]: table is missing (build it with make tables)"
+} -result "[file join $work empty nfet_01v8_lvt tt_L1_vds0.3.tbl]: table is missing (build it with make tables TABLES_DIR=[file join $work empty])"
 
 test gmid-4.2 {a corner that was not built fails naming the file} -body {
     lookup-error nfet_01v8_lvt ss 1 0.3 vgs 0.6
-} -result "[table-path nfet_01v8_lvt ss 1 0.3]: table is missing (build it with make tables)"
+} -result "[table-path nfet_01v8_lvt ss 1 0.3]: table is missing (build it with make tables TABLES_DIR=$tables)"
+
+test gmid-4.3 {a missing table in the default folder names plain make tables} -setup {
+    set here [pwd]
+    file mkdir [file join $work fresh]
+    cd [file join $work fresh]
+    gmid::configure -dir build/tables
+} -body {
+    fault gmid::lookup nfet_01v8_lvt tt 1 0.3 vgs 0.6
+} -cleanup {
+    cd $here
+    gmid::configure -dir $tables
+} -result {{GMID TABLE} {build/tables/nfet_01v8_lvt/tt_L1_vds0.3.tbl: table is missing (build it with make tables)}}
 
 proc case-error {name args} {
     global cases tables
@@ -294,11 +349,11 @@ test gmid-5.1 {the intact case table is read} -body {
 
 test gmid-5.2 {a row that does not parse fails at its line} -body {
     case-error bad_row vgs 0.52
-} -result "[case-path bad_row]:12: id_w is not a number: 2.4e-07x"
+} -result "[case-path bad_row]:13: id_w is not a number: 2.4e-07x"
 
 test gmid-5.3 {a row with five columns fails at its line} -body {
     case-error short_row vgs 0.52
-} -result "[case-path short_row]:13: expected 6 columns, found 5"
+} -result "[case-path short_row]:14: expected 6 columns, found 5"
 
 test gmid-5.4 {a table without header fails at line 1} -body {
     case-error no_header vgs 0.52
@@ -311,6 +366,118 @@ test gmid-5.5 {a header naming another device fails at its line} -body {
 test gmid-5.6 {a header naming another corner fails at its line} -body {
     case-error wrong_corner vgs 0.52
 } -result "[case-path wrong_corner]:4: header names corner ss, expected tt"
+
+proc case-fault {name args} {
+    global cases tables
+    gmid::configure -dir [file join $cases $name]
+    set result [fault gmid::lookup nfet_01v8_lvt tt 1 0.3 {*}$args]
+    gmid::configure -dir $tables
+    return $result
+}
+
+proc remedy {name} {
+    global cases
+    return "(remove the file and run make tables TABLES_DIR=[file join $cases $name])"
+}
+
+test gmid-5.7 {a sweep that stops at 0.38 V under a header of 1.3 V fails at its last row} -body {
+    case-fault short_sweep vgs 0.2
+} -result [list {GMID TABLE} "[case-path short_sweep]:49: table stops at vgs 0.38 after 39 rows, the sweep line declares 131 rows up to 1.3 [remedy short_sweep]"]
+
+test gmid-5.8 {a row missing in the middle fails at the row after the gap} -body {
+    case-fault missing_row vgs 0.52
+} -result [list {GMID TABLE} "[case-path missing_row]:13: vgs steps from 0.51 to 0.53, the sweep line declares a step of 0.01 [remedy missing_row]"]
+
+test gmid-5.9 {a header without the sweep line fails at the first row} -body {
+    case-fault no_sweep vgs 0.52
+} -result [list {GMID TABLE} "[case-path no_sweep]:10: header lacks \"# sweep\" [remedy no_sweep]"]
+
+test gmid-5.10 {a file cut in the middle of a row fails at that row} -body {
+    case-fault cut_row vgs 0.51
+} -result [list {GMID TABLE} "[case-path cut_row]:14: table ends in the middle of a row [remedy cut_row]"]
+
+# Write a variant of the intact case table into the work folder, with its
+# text mapped and then cut before the first occurrence of a string
+proc write-variant {name map {cut ""}} {
+    global cases work
+    set handle [open [file join $cases good nfet_01v8_lvt tt_L1_vds0.3.tbl]]
+    set text [string map $map [read $handle]]
+    close $handle
+    if {$cut ne ""} {
+        set text [string range $text 0 [string first $cut $text]-1]
+    }
+    set dir [file join $work variants $name]
+    file mkdir [file join $dir nfet_01v8_lvt]
+    set handle [open [file join $dir nfet_01v8_lvt tt_L1_vds0.3.tbl] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $dir
+}
+
+proc variant-fault {name map {cut ""}} {
+    global tables
+    set dir [write-variant $name $map $cut]
+    gmid::configure -dir $dir
+    set result [fault gmid::lookup nfet_01v8_lvt tt 1 0.3 vgs 0.52]
+    gmid::configure -dir $tables
+    set path [file join $dir nfet_01v8_lvt tt_L1_vds0.3.tbl]
+    return [string map [list $path PATH "TABLES_DIR=$dir" TABLES_DIR=DIR] $result]
+}
+
+set remedy "(remove the file and run make tables TABLES_DIR=DIR)"
+
+test gmid-5.11 {a step 0.9 % of a step off the declared one is read} -body {
+    variant-fault step_inside {"0.510 " "0.51009 "}
+} -match glob -result {none {vgs 0.52 id_w *}}
+
+test gmid-5.12 {a step 1.1 % of a step off the declared one fails at its row} -body {
+    variant-fault step_past {"0.510 " "0.51011 "}
+} -result [list {GMID TABLE} "PATH:12: vgs steps from 0.5 to 0.51011, the sweep line declares a step of 0.01 $remedy"]
+
+test gmid-5.13 {a first vgs just inside and just past the sweep start} -body {
+    list [lindex [variant-fault start_inside {"0.500 " "0.50009 "}] 0] \
+        [variant-fault start_past {"0.500 " "0.50011 "}]
+} -result [list none [list {GMID TABLE} "PATH:11: first vgs 0.50011 differs from the sweep start 0.5 $remedy"]]
+
+test gmid-5.14 {steps that each pass but drift past the sweep stop fail at the last row} -body {
+    variant-fault drift {"0.510 " "0.51009 " "0.520 " "0.52018 " "0.530 " "0.53027 "
+        "0.540 " "0.54036 " "0.550 " "0.55045 "}
+} -result [list {GMID TABLE} "PATH:16: last vgs 0.55045 differs from the sweep stop 0.55 $remedy"]
+
+test gmid-5.15 {a row beyond the declared count fails at that row} -body {
+    variant-fault extra_row {"4.926033e-15\n" "4.926033e-15\n0.560 1.2e-06 1.6e+01 6.4e+01 6.5e+08 4.9e-15\n"}
+} -result [list {GMID TABLE} "PATH:17: row beyond the 6 rows that the sweep line declares"]
+
+test gmid-5.16 {a sweep line with three fields fails at its line} -body {
+    variant-fault sweep_garbled {"# sweep 0.5 0.55 0.01 6" "# sweep 0.5 0.55 0.01"}
+} -result {{GMID TABLE} {PATH:10: sweep line must read "# sweep START STOP STEP ROWS", found "# sweep 0.5 0.55 0.01"}}
+
+test gmid-5.17 {a sweep line whose rows do not reach its stop fails at its line} -body {
+    variant-fault sweep_sum {"# sweep 0.5 0.55 0.01 6" "# sweep 0.5 0.56 0.01 6"}
+} -result {{GMID TABLE} {PATH:10: sweep 0.5 0.56 0.01 6 does not add up, 6 rows of 0.01 from 0.5 end at 0.55}}
+
+test gmid-5.18 {a sweep line that falls fails at its line} -body {
+    variant-fault sweep_falls {"# sweep 0.5 0.55 0.01 6" "# sweep 0.55 0.5 -0.01 6"}
+} -result {{GMID TABLE} {PATH:10: sweep 0.55 0.5 -0.01 6 must rise from START to STOP in a positive STEP over 2 rows or more}}
+
+test gmid-5.19 {an empty table file fails} -setup {
+    set dir [file join $work variants empty]
+    file mkdir [file join $dir nfet_01v8_lvt]
+    close [open [file join $dir nfet_01v8_lvt tt_L1_vds0.3.tbl] w]
+    gmid::configure -dir $dir
+} -body {
+    fault gmid::lookup nfet_01v8_lvt tt 1 0.3 vgs 0.52
+} -cleanup {
+    gmid::configure -dir $tables
+} -result [list {GMID TABLE} "[file join $work variants empty nfet_01v8_lvt tt_L1_vds0.3.tbl]: table is empty (remove the file and run make tables TABLES_DIR=[file join $work variants empty])"]
+
+test gmid-5.20 {a file cut in its header fails at the cut line} -body {
+    variant-fault cut_header {} " ft cgg_w"
+} -result [list {GMID TABLE} "PATH:9: table ends in the middle of a header line $remedy"]
+
+test gmid-5.21 {a file cut after its header fails at the last header line} -body {
+    variant-fault no_rows {} "0.500 "
+} -result [list {GMID TABLE} "PATH:10: table has no rows, the sweep line declares 6 $remedy"]
 
 # Interpolation
 
@@ -348,9 +515,10 @@ test gmid-6.4 {L and VDS on the grid use that table alone} -body {
     expr {[gmid::lookup nfet_01v8_lvt tt 1.0 0.30 vgs 0.6] eq [gmid::lookup nfet_01v8_lvt tt 1 0.3 vgs 0.6]}
 } -result 1
 
-test gmid-6.5 {a table row is returned exactly} -body {
-    gmid::lookup nfet_01v8_lvt tt 1 0.3 vgs 0.5
-} -match glob -result {vgs 0.5 id_w * gm_id *}
+test gmid-6.5 {a lookup at the vgs of a row returns every column of that row exactly} -body {
+    set point [gmid::lookup nfet_01v8_lvt tt 1 0.3 vgs 0.5]
+    list [dict keys $point] [row-differences $point [table-row $nfetL1 vgs 0.5]]
+} -result {{vgs id_w gm_id gm_gds ft cgg_w} {}}
 
 # Compare a lookup by simulated gm_id at L 0.75 um, VDS 0.45 V with the
 # simulated W 5 um device, within 5 %
@@ -468,6 +636,101 @@ test gmid-8.4 {a value that is not a number fails} -body {
     list [lookup-error nfet_01v8_lvt tt 1 0.3 vgs nan] [lookup-error nfet_01v8_lvt tt one 0.3 vgs 0.6]
 } -result {{gmid: vgs is not a number: nan} {gmid: l is not a number: one}}
 
+# Error codes
+
+test gmid-10.1 {a vgs off the table raises GMID RANGE} -body {
+    fault gmid::lookup nfet_01v8_lvt tt 1 0.3 vgs 1.301
+} -result [list {GMID RANGE} "$nfetL1:141: vgs 1.301 is outside 0 to 1.3"]
+
+test gmid-10.2 {an id_w and a gm_id off the table raise GMID RANGE} -body {
+    lassign [gmid::range nfet_01v8_lvt tt 1 0.3 id_w] low high
+    set below [expr {$low * 0.99}]
+    lassign [gmid::range nfet_01v8_lvt tt 1 0.3 gm_id] gmLow gmHigh
+    set above [expr {$gmHigh * 1.001}]
+    set peakLine [row-line $nfetL1 gm_id $gmHigh]
+    list [expr {[fault gmid::lookup nfet_01v8_lvt tt 1 0.3 id_w $below] eq [list {GMID RANGE} \
+            [format "%s:11: id_w %s is outside %.4g to %.4g" $nfetL1 $below $low $high]]}] \
+        [expr {[fault gmid::lookup nfet_01v8_lvt tt 1 0.3 gm_id $above] eq [list {GMID RANGE} \
+            [format "%s:%d: gm_id %s is outside %.4g to %.4g" $nfetL1 $peakLine $above $gmLow $gmHigh]]}]
+} -result {1 1}
+
+test gmid-10.3 {an L or VDS beyond the grid raises GMID GRID} -body {
+    list [fault gmid::lookup nfet_01v8_lvt tt 4.01 0.3 vgs 0.6] \
+        [fault gmid::lookup pfet_01v8_lvt tt 1 0.09 vgs 0.6]
+} -result [list [list {GMID GRID} "[table-path nfet_01v8_lvt tt 4 0.3]:6: l 4.01 is outside 0.35 to 4"] \
+    [list {GMID GRID} "[table-path pfet_01v8_lvt tt 1 0.1]:7: vds 0.09 is outside 0.1 to 0.6"]]
+
+test gmid-10.4 {a missing table raises GMID TABLE} -body {
+    fault gmid::lookup nfet_01v8_lvt ss 1 0.3 vgs 0.6
+} -result [list {GMID TABLE} "[table-path nfet_01v8_lvt ss 1 0.3]: table is missing (build it with make tables TABLES_DIR=$tables)"]
+
+test gmid-10.5 {a garbled row and a bad header raise GMID TABLE} -body {
+    list [case-fault bad_row vgs 0.52] [case-fault wrong_corner vgs 0.52]
+} -result [list [list {GMID TABLE} "[case-path bad_row]:13: id_w is not a number: 2.4e-07x"] \
+    [list {GMID TABLE} "[case-path wrong_corner]:4: header names corner ss, expected tt"]]
+
+test gmid-10.6 {an id_w that does not rise raises GMID TABLE at its row} -body {
+    variant-fault falling_current {"0.520 6.339578e-07" "0.520 5.0e-07"}
+} -result {{GMID TABLE} {PATH:13: id_w does not rise with vgs}}
+
+test gmid-10.7 {a point off a case table raises GMID RANGE, not GMID TABLE} -body {
+    case-fault good vgs 0.56
+} -result [list {GMID RANGE} "[case-path good]:16: vgs 0.56 is outside 0.5 to 0.55"]
+
+test gmid-10.8 {bad arguments raise GMID ARGUMENT} -body {
+    list [fault gmid::lookup nokit tt 1 0.3 vgs 0.6] \
+        [fault gmid::lookup nfet_01v8_lvt sf 1 0.3 vgs 0.6] \
+        [fault gmid::lookup nfet_01v8_lvt tt 1 0.3 ft 1e9] \
+        [fault gmid::lookup nfet_01v8_lvt tt 1 0.3 vgs nan] \
+        [fault gmid::range nfet_01v8_lvt tt 0.75 0.3 vgs] \
+        [fault gmid::configure -depth 2]
+} -result {{{GMID ARGUMENT} {gmid: unknown device nokit (expected one of: nfet_01v8_lvt pfet_01v8_lvt)}} {{GMID ARGUMENT} {gmid: unknown corner sf (expected one of: tt ss ff)}} {{GMID ARGUMENT} {gmid: cannot look up by ft (expected one of: vgs id_w gm_id)}} {{GMID ARGUMENT} {gmid: vgs is not a number: nan}} {{GMID ARGUMENT} {gmid: range needs l and vds on the grid (0.35 0.5 1 2 4, 0.1 0.3 0.6)}} {{GMID ARGUMENT} {gmid: unknown option -depth (expected -dir or -scale)}}}
+
+test gmid-10.9 {a column other than vgs at 0 fails at its row, a tiny positive one is read} -body {
+    list [variant-fault ft_zero {"4.027040e+08" "0.0"}] \
+        [lindex [variant-fault ft_tiny {"4.027040e+08" "1e-300"}] 0]
+} -result [list [list {GMID TABLE} "PATH:13: ft is not positive: 0.0"] none]
+
+test gmid-10.10 {a field beyond the double range fails at its row, 1e300 is read} -body {
+    list [variant-fault cgg_huge {"4.764091e-15" "1e309"}] \
+        [lindex [variant-fault cgg_large {"4.764091e-15" "1e300"}] 0]
+} -result [list [list {GMID TABLE} "PATH:13: cgg_w is not a number: 1e309"] none]
+
+# Write the intact case table under another L, so that L 0.75 um blends two tables
+proc write-length {name length} {
+    global cases work
+    set handle [open [file join $cases good nfet_01v8_lvt tt_L1_vds0.3.tbl]]
+    set text [string map [list "# l 1\n" "# l $length\n"] [read $handle]]
+    close $handle
+    set dir [file join $work blends $name]
+    file mkdir [file join $dir nfet_01v8_lvt]
+    set handle [open [file join $dir nfet_01v8_lvt tt_L${length}_vds0.3.tbl] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $dir
+}
+
+proc blend-fault {name lengths value} {
+    global tables
+    foreach length $lengths {
+        set dir [write-length $name $length]
+    }
+    gmid::configure -dir $dir
+    set result [fault gmid::lookup nfet_01v8_lvt tt 0.75 0.3 vgs $value]
+    gmid::configure -dir $tables
+    return [string map [list $dir DIR] $result]
+}
+
+test gmid-10.11 {a value off one table of a blend raises GMID TABLE while the other table is missing} -body {
+    list [blend-fault only_short 0.5 0.56] [blend-fault only_long 1 0.56]
+} -result [list \
+    [list {GMID TABLE} "DIR/nfet_01v8_lvt/tt_L1_vds0.3.tbl: table is missing (build it with make tables TABLES_DIR=DIR)"] \
+    [list {GMID TABLE} "DIR/nfet_01v8_lvt/tt_L0.5_vds0.3.tbl: table is missing (build it with make tables TABLES_DIR=DIR)"]]
+
+test gmid-10.12 {a value just off both tables of a blend raises GMID RANGE, just inside is read} -body {
+    list [blend-fault both {0.5 1} 0.5501] [lindex [blend-fault both {0.5 1} 0.5499] 0]
+} -result [list [list {GMID RANGE} "DIR/nfet_01v8_lvt/tt_L0.5_vds0.3.tbl:16: vgs 0.5501 is outside 0.5 to 0.55"] none]
+
 # Sweep script failures
 
 proc run-sweep {environment args} {
@@ -535,6 +798,36 @@ test gmid-9.7 {the sweep fails when ngspice reports an error} -body {
     set bin [fake-ngspice error "echo 'Error: unknown subckt'; exit 0"]
     run-sweep [list PATH $bin:$env(PATH)] nfet_01v8_lvt tt [file join $work error]
 } -match glob -result {1 {tables: ngspice reported an error for nfet_01v8_lvt tt in *: Error: unknown subckt}}
+
+# Stand-in ngspice output: 131 rows of a plain exponential device per
+# instance, leaving out the instances named in $skip
+proc fake-sweep-body {skip {vgsStep 0.01}} {
+    return [format {for name in $(awk '/^wrdata/ { print $2 }' sweep.spice); do
+    case " %s " in *" $name "*) continue ;; esac
+    awk 'BEGIN { for (i = 0; i <= 130; i++) printf "%%g %%g %%g %%g %%g\n", i * %s, 1e-9 * exp(i / 10), 1e-8 * exp(i / 20), 1e-10, 1e-15 }' > "$name"
+done} $skip $vgsStep]
+}
+
+test gmid-9.8 {the sweep fails when ngspice steps vgs off the sweep} -body {
+    set bin [fake-ngspice wide [fake-sweep-body {} 0.02]]
+    run-sweep [list PATH $bin:$env(PATH)] nfet_01v8_lvt tt [file join $work wide]
+} -match glob -result {1 {tables: */x1_1.dat:2: vgs 0.02, expected 0.01}}
+
+test gmid-9.9 {a sweep that fails on its last instance writes no table} -body {
+    set bin [fake-ngspice partial [fake-sweep-body x5_3.dat]]
+    set result [run-sweep [list PATH $bin:$env(PATH)] nfet_01v8_lvt tt [file join $work partial]]
+    list {*}$result [llength [glob -nocomplain -directory [file join $work partial nfet_01v8_lvt] *.tbl]]
+} -match glob -result {1 {tables: ngspice wrote no */x5_3.dat (see *)} 0}
+
+test gmid-9.10 {tables from a whole stand-in sweep are read back} -body {
+    set bin [fake-ngspice whole [fake-sweep-body {}]]
+    set result [run-sweep [list PATH $bin:$env(PATH)] nfet_01v8_lvt tt [file join $work whole]]
+    gmid::configure -dir [file join $work whole]
+    set point [gmid::lookup nfet_01v8_lvt tt 1 0.3 vgs 1.3]
+    gmid::configure -dir $tables
+    list [lindex $result 0] [llength [glob -directory [file join $work whole nfet_01v8_lvt] *.tbl]] \
+        [format %.4g [dict get $point id_w]]
+} -result {0 15 8.848e-05}
 
 file delete -force $work
 cleanupTests
