@@ -1,0 +1,211 @@
+# make rule tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {start pass error}
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tmpRoot [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set work [file join $tmpRoot make-test-[pid]]
+file delete -force $work
+file mkdir $work
+set pdkRoot [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
+
+# Keep the settings of a calling make out of the runs below
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES TABLES_DIR PDK MAGIC} {
+    unset -nocomplain env($name)
+}
+
+# Copy the project as a fresh clone would hold it, without build/
+proc clone {name} {
+    global root work
+    set dir [file join $work clones $name]
+    puts "make.test: copying the project into $dir"
+    file mkdir $dir
+    foreach item {Makefile mk scripts lib cells design targets signoff} {
+        file copy [file join $root $item] $dir
+    }
+    return $dir
+}
+
+# Run make in a folder and return {status output}
+proc run-make {dir args} {
+    set status [catch {exec make -C $dir PDK_ROOT=$::pdkRoot {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+# Write a stand-in program from shell lines
+proc stand-in {name program body} {
+    global work
+    set bin [file join $work bin $name]
+    file mkdir $bin
+    set path [file join $bin $program]
+    set handle [open $path w]
+    puts $handle "#!/bin/sh\n$body"
+    close $handle
+    file attributes $path -permissions 0755
+    return $path
+}
+
+# Stand-in ngspice: 131 rows of a plain exponential device for every wrdata line
+set ngspice [stand-in sweep ngspice {for name in $(awk '/^wrdata/ { print $2 }' sweep.spice); do
+    awk 'BEGIN { for (i = 0; i <= 130; i++) printf "%g %g %g %g %g\n", i * 0.01, 1e-9 * exp(i / 10), 1e-8 * exp(i / 20), 1e-10, 1e-15 }' > "$name"
+done}]
+set crash [stand-in crash ngspice {echo crash; exit 3}]
+
+proc with-ngspice {program script} {
+    set saved $::env(PATH)
+    set ::env(PATH) [file dirname $program]:$saved
+    set status [catch {uplevel 1 $script} result options]
+    set ::env(PATH) $saved
+    return -options $options $result
+}
+
+# Stand-in Magic: log its call, then write a GDS of the given byte count
+proc magic-stand-in {name bytes} {
+    return [stand-in $name magic [format {echo "$@" >> magic.calls
+mkdir -p build/gds
+head -c %d /dev/zero > build/gds/ldo_ea.gds} $bytes]]
+}
+
+proc magic-calls {dir} {
+    set path [file join $dir magic.calls]
+    if {![file exists $path]} {
+        return 0
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    return [llength $lines]
+}
+
+proc sweep-lines {output} {
+    return [regexp -all -inline -line {^tables: [np]fet_01v8_lvt \S+: 15 tables in .*$} $output]
+}
+
+proc table-count {dir} {
+    return [llength [glob -nocomplain -directory $dir */*.tbl]]
+}
+
+# Tables
+
+set tablesClone [clone tables]
+set tablesDir [file join $work tables]
+
+test make-1.1 {a first make tables runs every sweep and names the count} -body {
+    lassign [with-ngspice $ngspice {run-make $tablesClone tables TABLES_DIR=$tablesDir}] status output
+    list $status [llength [sweep-lines $output]] [table-count $tablesDir] \
+        [regexp -line {^tables: ran 6 of 6 sweeps in [0-9.]+ s$} $output]
+} -result {0 6 90 1}
+
+test make-1.2 {a second make tables runs no sweep and says the tables are up to date} -body {
+    lassign [with-ngspice $ngspice {run-make $tablesClone tables TABLES_DIR=$tablesDir}] status output
+    list $status [llength [sweep-lines $output]] [lindex [split $output \n] end]
+} -result [list 0 0 "tables: all 90 tables in $tablesDir are up to date"]
+
+test make-1.3 {a deleted table is rebuilt by its own sweep alone} -body {
+    set table [file join $tablesDir pfet_01v8_lvt ss_L2_vds0.6.tbl]
+    file delete $table
+    lassign [with-ngspice $ngspice {run-make $tablesClone tables TABLES_DIR=$tablesDir}] status output
+    list $status [file exists $table] [sweep-lines $output] \
+        [regexp -line {^tables: ran 1 of 6 sweeps in [0-9.]+ s$} $output]
+} -match glob -result {0 1 {{tables: pfet_01v8_lvt ss: 15 tables in * s}} 1}
+
+test make-1.4 {a table 1 s older than the sweep script is rebuilt, one as new is kept} -body {
+    set script [file join $tablesClone scripts tables.tcl]
+    set now [clock seconds]
+    file mtime $script $now
+    foreach table [glob -directory $tablesDir */*.tbl] {
+        file mtime $table $now
+    }
+    file mtime [file join $tablesDir nfet_01v8_lvt ff_L0.35_vds0.1.tbl] [expr {$now - 1}]
+    lassign [with-ngspice $ngspice {run-make $tablesClone tables TABLES_DIR=$tablesDir}] status output
+    list $status [sweep-lines $output]
+} -match glob -result {0 {{tables: nfet_01v8_lvt ff: 15 tables in * s}}}
+
+test make-1.5 {a failed sweep fails make tables and keeps its other tables, a rerun mends it} -body {
+    set table [file join $tablesDir nfet_01v8_lvt tt_L1_vds0.3.tbl]
+    file delete $table
+    lassign [with-ngspice $crash {run-make $tablesClone tables TABLES_DIR=$tablesDir}] status output
+    set failed [list $status [regexp {tables: ngspice failed for nfet_01v8_lvt tt} $output] [table-count $tablesDir]]
+    lassign [with-ngspice $ngspice {run-make $tablesClone tables TABLES_DIR=$tablesDir}] status output
+    list $failed $status [file exists $table] [llength [sweep-lines $output]]
+} -result {{1 1 89} 0 1 1}
+
+test make-1.6 {make tables with the kit nokit fails naming the kit and its model library, and runs no sweep} -body {
+    set dir [file join $work nokit-tables]
+    lassign [with-ngspice $ngspice {run-make $tablesClone tables TABLES_DIR=$dir PDK=nokit}] status output
+    list $status [llength [sweep-lines $output]] [file exists [file join $dir nfet_01v8_lvt]] \
+        [string match "*tables: kit nokit has no model library [file join $pdkRoot nokit libs.tech combined sky130.lib.spice] (check PDK_ROOT and PDK)*" $output]
+} -result {1 0 0 1}
+
+test make-1.7 {make in a fresh clone with the kit nokit stops at the tables naming the kit} -body {
+    set dir [clone nokit-all]
+    lassign [with-ngspice $ngspice {run-make $dir PDK=nokit}] status output
+    list $status [file exists [file join $dir build]] \
+        [regexp {tables: kit nokit has no model library \S+/nokit/libs.tech/combined/sky130.lib.spice} $output]
+} -result {1 0 1}
+
+# Layout
+
+test make-2.1 {make layout with the kit nokit fails naming its magicrc, and never starts Magic} -body {
+    set dir [clone nokit-layout]
+    set magic [magic-stand-in nokit 100]
+    lassign [run-make $dir layout PDK=nokit MAGIC=$magic] status output
+    list $status [magic-calls $dir] [file exists [file join $dir build gds ldo_ea.gds]] \
+        [string match "*layout: kit nokit has no magicrc [file join $pdkRoot nokit libs.tech magic nokit.magicrc] (check PDK_ROOT and PDK)*" $output]
+} -result {1 0 0 1}
+
+set layoutClone [clone layout]
+set gds [file join $layoutClone build gds ldo_ea.gds]
+
+test make-2.2 {an empty GDS fails make layout and is deleted, so the layout stays out of date} -body {
+    set magic [magic-stand-in empty 0]
+    lassign [run-make $layoutClone layout MAGIC=$magic] status output
+    set question [lindex [run-make $layoutClone -q layout MAGIC=$magic] 0]
+    list $status [file exists $gds] $question \
+        [regexp "layout: Magic left no GDS, or an empty one, at build/gds/ldo_ea.gds" $output]
+} -result {1 0 1 1}
+
+test make-2.3 {a GDS of one byte passes and is then up to date} -body {
+    set magic [magic-stand-in byte 1]
+    lassign [run-make $layoutClone layout MAGIC=$magic] status output
+    list $status [file size $gds] [lindex [run-make $layoutClone -q layout MAGIC=$magic] 0]
+} -result {0 1 0}
+
+test make-2.4 {a leaf cell 1 s newer than the GDS puts the layout out of date} -body {
+    set cell [file join $layoutClone cells ea_nin.mag]
+    set now [clock seconds]
+    file mtime $gds $now
+    file mtime $cell [expr {$now + 1}]
+    lindex [run-make $layoutClone -q layout MAGIC=[magic-stand-in byte 1]] 0
+} -cleanup {
+    file mtime $cell [expr {$now - 1}]
+} -result 1
+
+test make-2.5 {a removed leaf cell fails make layout naming the cell, without Magic} -body {
+    set magic [magic-stand-in removed 1]
+    lassign [run-make $layoutClone layout MAGIC=$magic] status output
+    set before [list $status [lindex [run-make $layoutClone -q layout MAGIC=$magic] 0]]
+    set calls [magic-calls $layoutClone]
+    file delete [file join $layoutClone cells ea_pup.mag]
+    set question [lindex [run-make $layoutClone -q layout MAGIC=$magic] 0]
+    lassign [run-make $layoutClone layout MAGIC=$magic] status output
+    list $before $question $status [expr {[magic-calls $layoutClone] - $calls}] \
+        [regexp {layout: leaf cell cells/ea_pup.mag is missing} $output]
+} -result {{0 0} 1 1 0 1}
+
+test make-2.6 {a cell list that cannot be read fails make layout} -body {
+    set dir [clone garbled-units]
+    set magic [magic-stand-in garbled 1]
+    set handle [open [file join $dir lib ea.tcl] a]
+    puts $handle "proc broken \{"
+    close $handle
+    lassign [run-make $dir layout MAGIC=$magic] status output
+    list $status [magic-calls $dir] \
+        [regexp {layout: could not list the leaf cells of ea::units in lib/ea.tcl} $output]
+} -result {1 0 1}
+
+file delete -force $work
+cleanupTests

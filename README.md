@@ -25,6 +25,8 @@ Two commands do the work:
 
 Set `JOBS` to the number of ngspice runs that may go at once (default 2). Every run uses one thread and its own folder under `build/`.
 
+Set `PDK_ROOT` and `PDK` to use another installation of the kit. When the kit's model library or magicrc is not found there, `make` stops before any sweep or Magic run and names the kit and the missing path. A target whose rule fails is deleted, so that a failed step never leaves a file that `make` takes as current.
+
 ## Steps
 
 | Step | Command | Reads | Writes |
@@ -32,10 +34,19 @@ Set `JOBS` to the number of ngspice runs that may go at once (default 2). Every 
 | Tables | `make tables` | kit models | `build/tables/DEVICE/CORNER_L<L>_vds<VDS>.tbl` |
 | Size | `make size` | `targets/ldo.tcl`, tables, `signoff/ldo.limits.toml` | `design/ldo/sizes.tcl`, `design/ldo/ea_report.txt` |
 | Netlist | `make netlist` | sizes, targets | `design/ldo/ldo_ea.spice` |
-| Layout | `make layout` | sizes, `cells/*.mag` | `build/gds/ldo_ea.gds` |
+| Layout | `make layout` | sizes, the leaf cells of `ea::units` in `cells/` | `build/gds/ldo_ea.gds` |
 | Sign-off | `make signoff` | all of the above | `build/signoff/` |
 
 The tables sweep nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35, 0.5, 1, 2 and 4 um and |VDS| = 0.1, 0.3 and 0.6 V, over |VGS| from 0 to 1.3 V in 10 mV steps, at tt (27 C), ss (-40 C) and ff (85 C). Each table holds VGS, ID/W, gm/ID, gm/gds, fT and Cgg/W. `lib/gmid.tcl` interpolates in them by gm/ID, ID/W or VGS, and between the L and VDS grid points.
+
+Every table header carries a line `# sweep START STOP STEP ROWS`, and the reader holds the rows to it, so a table that is cut short, has a row missing or ends in the middle of a line fails with the file and line. A missing table fails the same way. You delete a damaged table and run `make tables`, which reruns only the sweeps whose tables are missing or older than `scripts/tables.tcl`. A lookup raises one of these error codes:
+
+| Error code | Cause |
+|---|---|
+| `GMID RANGE` | the value lies outside the span of an intact table |
+| `GMID GRID` | L or VDS lies outside the grid |
+| `GMID TABLE` | a table is missing, empty, cut short or garbled (the message names the file, and the line where the fault lies) |
+| `GMID ARGUMENT` | an unknown device, corner, column or option, or a value that is not a number |
 
 `make size` picks the first counts of every leaf cell from the tables and then simulates the schematic at each corner of the locked limits. Each iteration writes its netlist into a folder of its own (`build/size/iterationN/`), so it simulates exactly the sizes it has just chosen. The loop is bounded by a count. `sizes.tcl` records the targets it was sized for, and `make netlist` fails when `targets/ldo.tcl` differs from them. A missing or garbled targets file fails with the file and line.
 
@@ -75,7 +86,7 @@ The tables sweep nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35, 0.5, 1, 2 and 4 um
 
 ## Tests
 
-`make test` runs the unit tests under `tests/` with `tclsh tests/all.tcl`, which ends with a line `N passed, N failed`. A failing case that stays in as a known miss is listed in `tests/misses` with its reason, and does not fail the run. Inputs that the project wrote for the tests are under `tests/cases/`. Each kind of figure that `make size` reports is checked once by other means in `tests/eabench.test`: the DC gain against a hand calculation from gm and gds, the stage currents against the VIN current, the servo's offset against the open-loop sweep, the gain at 10 Hz against the DC slope, and the unity-gain frequency against a transient sine. `tests/gmid.test` checks the tables against a separate simulation of one device.
+`make test` runs the unit tests under `tests/` with `tclsh tests/all.tcl`, which ends with a line `N passed, N failed`. A failing case that stays in as a known miss is listed in `tests/misses` with its reason, and does not fail the run. Inputs that the project wrote for the tests are under `tests/cases/`. Each kind of figure that `make size` reports is checked once by other means in `tests/eabench.test`: the DC gain against a hand calculation from gm and gds, the stage currents against the VIN current, the servo's offset against the open-loop sweep, the gain at 10 Hz against the DC slope, and the unity-gain frequency against a transient sine. `tests/gmid.test` checks the tables against a separate simulation of one device. `tests/make.test` runs the table and layout rules in a copy of the project with a stand-in ngspice and Magic.
 
 ## Documents
 
