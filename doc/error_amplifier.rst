@@ -159,10 +159,14 @@ The schematic figures below come from ``make size`` (``design/ldo/ea_report.txt`
      - 134 / 300
      - 134 / 519
      - 125 / 115
+   * - Tail / sink VDS (mV)
+     - 231 / 649
+     - 161 / 649
+     - 294 / 649
 
 The input-referred offset sigma is 1.93 mV over 20 tt_mm samples (seed 20261224), which is about 3.9 mV at VOUT through the divider ratio of 2. Other seeds gave 1.82 to 2.62 mV in the second design review, so treat the figure as one draw.
 
-The gain stays at 1,000 or more down to PG = 0.1 V, which covers the 1 mA load, where the DC PSR row is taken. Near the no-load pass gate (PG at VIN - 0.1 V) the pull-up leaves saturation and the gain falls to 124 to 235. The rows that are taken at no load (vout, pm, gain_margin and startup) must be met with that gain.
+The gain stays at 1,000 or more down to PG = 0.1 V, which covers the 1 mA load, where the DC PSR row is taken. ``make size`` holds the gain with PG at 0.3 V to ``ea_gain`` at every corner, as well as 3 kT/q across the mirror, the cascodes, the tail and the sink. Near the no-load pass gate (PG at VIN - 0.1 V) the pull-up leaves saturation and the gain falls to 124 to 235. The rows that are taken at no load (vout, pm, gain_margin and startup) must be met with that gain.
 
 ``signoff run signoff/ldo.toml`` simulates the same bench (``design/ldo/bench_ea.sp``) on the extracted layout. The DC gain there is 3253 (tt), 3120 (ss) and 2853 (ff) against the ea_gain row of 1,000, and the gain at 10 Hz is 70.3, 69.9 and 69.1 dB against the stretch row ea_gain_10hz of 60 dB.
 
