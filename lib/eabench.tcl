@@ -113,40 +113,54 @@ proc eabench::mismatch {counts targets corner models samples seed} {
     return $text
 }
 
-# Read a swing sweep and return {low high peak slope}: the output range where
-# the incremental gain's magnitude is at least the limit, the largest magnitude
-# seen, and the gain over the step that holds the input at
+# Read a swing sweep and return {low high peak slope}: the output range around
+# the input at over which the incremental gain's magnitude stays at or above
+# the limit, the largest magnitude seen, and the gain over the step that holds
+# the input at. The span is empty when the gain at that step is below the limit.
 proc eabench::swing {path limit at} {
     set points [eabench::read_sweep $path]
-    set low ""
-    set high ""
+    set gains {}
+    set middles {}
     set peak 0.0
-    set slope ""
+    set here ""
     for {set index 1} {$index < [llength $points]} {incr index} {
         lassign [lindex $points [expr {$index - 1}]] x0 y0
         lassign [lindex $points $index] x1 y1
         set gain [expr {($y1 - $y0) / ($x1 - $x0)}]
+        lappend gains $gain
+        lappend middles [expr {($y0 + $y1) / 2.0}]
         set peak [expr {max($peak, abs($gain))}]
         if {$x0 <= $at && $at <= $x1} {
-            set slope $gain
-        }
-        if {abs($gain) >= $limit} {
-            set middle [expr {($y0 + $y1) / 2.0}]
-            if {$low eq "" || $middle < $low} {
-                set low $middle
-            }
-            if {$high eq "" || $middle > $high} {
-                set high $middle
-            }
+            set here [expr {$index - 1}]
         }
     }
-    if {$slope eq ""} {
+    if {$here eq ""} {
         error "$path: the sweep does not reach the input $at"
     }
-    if {$low eq ""} {
+    set slope [lindex $gains $here]
+    if {abs($slope) < $limit} {
         return [list {} {} $peak $slope]
     }
-    return [list $low $high $peak $slope]
+
+    # widen the span step by step while the gain holds
+    set last [expr {[llength $gains] - 1}]
+    set first $here
+    while {$first > 0 && abs([lindex $gains $first-1]) >= $limit} {
+        incr first -1
+    }
+    set final $here
+    while {$final < $last && abs([lindex $gains $final+1]) >= $limit} {
+        incr final
+    }
+    if {$first == 0} {
+        error "$path: the gain stays at $limit or more down to the start of the sweep, so the swing's edge there is undecided"
+    }
+    if {$final == $last} {
+        error "$path: the gain stays at $limit or more up to the end of the sweep, so the swing's edge there is undecided"
+    }
+    set startLevel [lindex $middles $first]
+    set endLevel [lindex $middles $final]
+    return [list [expr {min($startLevel, $endLevel)}] [expr {max($startLevel, $endLevel)}] $peak $slope]
 }
 
 # Return the hand estimate of the DC gain from operating-point figures

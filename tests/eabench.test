@@ -19,10 +19,11 @@ test eabench-1.1 {swing keeps only steps at or above the limit} -body {
     list [format %.4f $low] [format %.4f $high] [format %.0f $peak] [format %.0f $slope]
 } -result {0.8255 0.8255 1351 1351}
 
-test eabench-1.2 {a limit just under a step's slope takes that step in} -body {
-    lassign [eabench::swing [file join $cases ramp.txt] 999.85 0.5e-3] low high peak slope
-    list [format %.4f $low] [format %.4f $high] [format %.0f $slope]
-} -result {0.8255 3.0000 999}
+test eabench-1.2 {a limit just under a step's slope takes that step into the span} -body {
+    set under [eabench::swing [file join $cases ramp.txt] 998.9 0.5e-3]
+    set over [eabench::swing [file join $cases ramp.txt] 999.1 0.5e-3]
+    list [format %.4f [lindex $under 0]] [format %.4f [lindex $under 1]] [lrange $over 0 1]
+} -result {0.8255 3.0000 {{} {}}}
 
 test eabench-1.3 {a falling output still gives low below high} -body {
     lassign [eabench::swing [file join $cases falling.txt] 900 -1.5e-3] low high peak slope
@@ -32,6 +33,26 @@ test eabench-1.3 {a falling output still gives low below high} -body {
 test eabench-1.4 {no step at the limit gives an empty swing} -body {
     lassign [eabench::swing [file join $cases ramp.txt] 5000 0] low high
     list $low $high
+} -result {{} {}}
+
+# dip.txt has slopes 50, 1200, 500, 1200, 1200 and 50 V/V; the 500 V/V step
+# splits the span, so each side of the dip gives its own swing
+test eabench-1.13 {a dip in the gain ends the span, on either side of the operating point} -body {
+    lassign [eabench::swing [file join $cases dip.txt] 1000 -1.5e-3] lowLeft highLeft
+    lassign [eabench::swing [file join $cases dip.txt] 1000 1.5e-3] lowRight highRight
+    lmap value [list $lowLeft $highLeft $lowRight $highRight] {format %.3f $value}
+} -result {0.750 0.750 2.450 3.650}
+
+test eabench-1.14 {a gain that holds to the end of the sweep leaves that edge undecided} -body {
+    eabench::swing [file join $cases to_end.txt] 1000 0.5e-3
+} -returnCodes error -result "[file join $cases to_end.txt]: the gain stays at 1000 or more up to the end of the sweep, so the swing's edge there is undecided"
+
+test eabench-1.15 {a gain that holds to the start of the sweep leaves that edge undecided} -body {
+    eabench::swing [file join $cases to_start.txt] 1000 -1.5e-3
+} -returnCodes error -result "[file join $cases to_start.txt]: the gain stays at 1000 or more down to the start of the sweep, so the swing's edge there is undecided"
+
+test eabench-1.16 {an operating point below the limit gives no swing even where the gain is higher elsewhere} -body {
+    lrange [eabench::swing [file join $cases dip.txt] 1000 -0.5e-3] 0 1
 } -result {{} {}}
 
 test eabench-1.5 {a missing sweep fails} -body {
@@ -67,10 +88,11 @@ test eabench-1.12 {a sweep of two points is too short} -body {
     eabench::read_sweep [file join $cases short.txt]
 } -returnCodes error -match glob -result "*short.txt: the sweep has 2 points, too few"
 
-test eabench-2.1 {the hand gain multiplies both stages} -body {
-    format %.1f [eabench::hand_gain {ea_gm_in 1e-6 ea_gds_in 1e-8 ea_gm_cas 1e-6 ea_gds_cas 1e-8
-        ea_gds_mir 1e-8 ea_gm_up 2e-6 ea_gds_up 5e-8 ea_gds_sink 5e-8}]
-} -result 1980.2
+# Stage one: 1e-6 / (2e-8 + 3e-8 * 5e-8 / 4e-6) = 49.08, stage two: 7e-6 / (6e-8 + 1e-7) = 43.75
+test eabench-2.1 {the hand gain multiplies both stages, each term in its place} -body {
+    format %.2f [eabench::hand_gain {ea_gm_in 1e-6 ea_gds_in 2e-8 ea_gm_cas 4e-6 ea_gds_cas 5e-8
+        ea_gds_mir 3e-8 ea_gm_up 7e-6 ea_gds_up 6e-8 ea_gds_sink 1e-7}]
+} -result 2147.24
 
 test eabench-2.2 {the hand gain fails on a missing figure} -body {
     eabench::hand_gain {ea_gm_in 1e-6}
