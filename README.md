@@ -75,7 +75,21 @@ The tables sweep nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35, 0.5, 1, 2 and 4 um
 
 ## Tests
 
-`make test` runs the unit tests under `tests/` with `tclsh tests/all.tcl`, which ends with a line `N passed, N failed`. A failing case that stays in as a known miss is listed in `tests/misses` with its reason, and does not fail the run. Inputs that the project wrote for the tests are under `tests/cases/`. Each kind of figure that `make size` reports is checked once by other means in `tests/eabench.test`: the DC gain against a hand calculation from gm and gds, the stage currents against the VIN current, the servo's offset against the open-loop sweep, the gain at 10 Hz against the DC slope, and the unity-gain frequency against a transient sine. `tests/gmid.test` checks the tables against a separate simulation of one device.
+`make test` runs the unit tests under `tests/` with `tclsh tests/all.tcl`, which ends with a line `N passed, N failed`. A failing case that stays in as a known miss is listed in `tests/misses` with its reason, and does not fail the run. Inputs that the project wrote for the tests are under `tests/cases/`. Each kind of figure that `make size` reports is checked once at tt by other means in `tests/eabench.test`, as the table below shows. `tests/gmid.test` checks the tables against a separate simulation of one device.
+
+| Figure | Checked against | Agreement |
+|---|---|---|
+| DC gain | hand calculation from gm and gds | 30 % |
+| Stage currents | VIN current | 3 % |
+| Systematic offset (servo) | open-loop sweep | 20 uV |
+| Gain at 10 Hz | DC slope | 10 % |
+| Unity-gain frequency | transient sine | output within 0.7 to 1.4 of input |
+| Offset sigma of the tt_mm samples | open-loop sweep of each sample | 20 uV for every sample |
+| Offset sigma of the tt_mm samples | Pelgrom estimate from the kit's VT mismatch constants, the gate areas and gm of the pair, mirror and pull-up | factor of 1.5 |
+| Swing edges | .ac gain with PG held 15 mV inside and outside each edge | edge within 10 mV, gain at 1,000 or more inside and below it outside |
+| Gain at PG = 0.3 V and VIN - 0.1 V | .ac gain and phase with PG held there | 5 %, same sense |
+| VSD of the mirror and cascodes (m5 to m8) | each device's own vds | 0.1 mV |
+| VDS of the tail (mt) and sink (ms) node voltages | each device's own vds | 0.1 mV |
 
 ## Documents
 
