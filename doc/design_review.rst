@@ -164,3 +164,45 @@ The error amplifier as first built was given to a reviewer who had no part in it
 
 On the amplifier as first built, the reviewer also found these to hold: the DC gain at VIN/2 and at VIN = 1.5 V at every corner, the gain with PG at 0.1 to 0.3 V, the cascode bias at VIN = 1.3 and 1.5 V, the sign-off bench's DC slope, and the kit's mismatch per leaf instance.
 
+
+Repairs of the project's own checks
+-----------------------------------
+
+The landed code was run with bad inputs, and nine cases got through the project's own checks. Each was repaired, and a test that fails on the code as it was and passes after the repair now covers it. The tests were run with ``make test`` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - Item
+     - Failing case
+     - Covered by
+   * - 1
+     - ``tests/all.tcl`` found failed cases with a regular expression whose first quantifier was lazy, so only the first failed case of a file was named, and a listed failure followed by an unlisted one passed with exit 0.
+     - ``tests/runner.test``: runner-1.1 and runner-1.2 (one listed and one unlisted failure, in both orders), runner-1.3 to 1.6, runner-2.1 to 2.5 (broken files), runner-3.1 to 3.9 (missing or garbled misses file, folder and options) and runner-4.1 to 4.2.
+   * - 2
+     - With ea_gain at 5000, ``make size`` printed its misses, exited 0 and rewrote the committed sizes and report.
+     - ``tests/size.test``: size-1.1 (a miss stops the run and keeps the given files), size-1.2 to 1.6 (pending rows with and without the best figure, 0.99 % and 1.03 % off, a wildcard key), size-1.7 (a met target), size-1.8 to 1.10 (missing and garbled pending list). ``make size`` with ``tests/cases/size/gain5000.tcl`` was also run on the kit and exited 1 with the committed files unchanged.
+   * - 3
+     - ``size::vgs`` returned an empty VGS for any lookup error, and ``spice::figures`` missed ngspice's failure messages when they did not start a line.
+     - ``tests/size.test``: size-6.1 to 6.4 (a point off the table against a damaged or missing table). ``tests/gmid.test``: gmid-4.1 to 4.3, 5.2 to 5.21 and 10.1 to 10.12 (error codes, and missing, cut, garbled and short tables with file and line). SPICE_TESTS
+   * - 4
+     - ``eabench::swing`` took the lowest and highest steps at the limit, so a dip counted as swing and a sweep end as an edge.
+     - ``tests/eabench.test``: eabench-1.2 and 1.13 to 1.16 (a limit just under and over a step's slope, a dip on either side, a gain that holds to either end, an operating point below the limit).
+   * - 5
+     - ``pick::least`` and ``pick::greatest`` took ``nan`` and ``inf`` as numbers.
+     - PICK_TESTS
+   * - 6
+     - The offset sigma, the swing, the gain at the pass-gate points and the headroom voltages had no check by a second means.
+     - ``tests/eabench.test``: eabench-5.1 to 5.6 at tt (device vds against the node voltages, .ac gain inside and outside each swing edge and at PG of 0.3 V and VIN - 0.1 V, each tt_mm sample's offset against an open-loop sweep of the same draws, and the sigma against a Pelgrom estimate), with eabench-4.1 to 4.12 for their helpers.
+   * - 7
+     - ``size::first_counts`` had no test in either corner order and took the first corner as typical, ``size::judge`` had no case just past its limits, the tail and sink had no headroom check, and the gain at the 1 mA pass gate was printed but not judged.
+     - ``tests/size.test``: size-5.1 to 5.3 (first counts in both orders, by gm and by area just past a whole unit), size-4.1 and 4.2 (the tt-process corner), size-3.1 to 3.7 (currents just past 2 and 0.5 times, tail and sink just under and over 3 kT/q, the full-load gain just under and over ea_gain and of the wrong sign), size-2.1 to 2.3 (worst of each kind of miss in both orders).
+   * - 8
+     - gmid-6.5 and gmid-3.3 matched with wildcards, eabench-2.1 picked from equal values, and netlist-3.2 accepted any error text.
+     - gmid-3.3 and gmid-6.5 compare the lookup with the table row (both fail with ID/W made 1 % wrong), eabench-2.1 uses a distinct value for every conductance, and netlist-3.2 expects the exact error.
+   * - 9
+     - After a table was deleted, ``make tables`` rebuilt nothing and said it had built the tables. A table cut short was read. With the kit nokit, make named neither the kit nor its path, and Magic left a 0-byte GDS that make took as current. A removed leaf cell went unnoticed.
+     - ``tests/make.test`` (in a copy of the project with a stand-in ngspice and Magic): make-1.1 to 1.5 (rebuilding and the closing line), make-1.6, 1.7 and 2.1 (kit nokit), make-2.2 and 2.3 (an empty GDS is deleted), make-2.4 to 2.6 (leaf cells). ``tests/gmid.test``: gmid-5.7 (a sweep that stops at 0.38 V).
+
+No reported figure of the error amplifier changed with these repairs. The report gained the voltage across the tail and the sink and the least full-load gain (``make size`` at tt, ss and ff).
