@@ -151,17 +151,52 @@ proc spice::collect {channel folder} {
     incr active -1
 }
 
-# Pick "name = number" lines out of an output; a line with an error fails
+# Pick "name = number" lines out of an output, and fail with the folder and the
+# line on a failure message or on a figure that is no finite number
 proc spice::figures {folder output} {
+    # Match inside words too, because ngspice can write a message to stderr
+    # right behind a partial line of buffered stdout
+    set alarms {
+        {^\s*error\M}
+        {error:}
+        {fatal}
+        {failed}
+        {aborted}
+        {no such vector}
+        {is not available or has zero length}
+        {timestep too small}
+        {simulation interrupted}
+        {doanalyses:}
+        {no such command}
+        {no such file or directory}
+        {singular matrix}
+    }
+
+    # Cut the stepping warnings of an operating point that falls back to gmin or
+    # source stepping, because ngspice prints them before it converges. A failed
+    # fallback still ends in an error or an aborted simulation.
+    set fallback {(dynamic |true |spice3 |last )?gmin step(ping)? failed|source stepping failed}
+
     set figures [dict create]
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|.*failed)} $line] && ![regexp {gmin|source} $line]} {
-            error "$folder: ngspice: [string trim $line]"
+        set rest [regsub -all -nocase $fallback $line ""]
+        foreach alarm $alarms {
+            if {[regexp -nocase $alarm $rest]} {
+                error "$folder: ngspice: [string trim $line]"
+            }
         }
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set figures [string tolower $name] $value
+
+        # Take the whole rest of a figure line as its value, so that a value cut
+        # short by a message on stderr fails instead of being dropped
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            continue
         }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+                || [regexp {^[-+]?0[0-9]+$} $value] || ![string is double -strict $value]
+                || abs($value) > 1.7976931348623157e308} {
+            error "$folder: ngspice: figure $name is not a number: [string trim $line]"
+        }
+        dict set figures [string tolower $name] $value
     }
     return $figures
 }

@@ -77,5 +77,159 @@ test spice-3.3 {a deck that ngspice cannot run fails the run} -setup {
     spice::figures broken $output
 } -returnCodes error -match glob -result "*ngspice*"
 
+# Read an ngspice capture, from the first line that holds a given text
+set captures [file join $root tests cases spice]
+proc capture {name {from ""}} {
+    set channel [open [file join $::captures $name.out] r]
+    set text [read $channel]
+    close $channel
+    if {$from ne ""} {
+        set start [string first $from $text]
+        if {$start < 0} {
+            error "$name.out holds no '$from'"
+        }
+        set text [string range $text [string last \n $text $start]+1 end]
+    }
+    return $text
+}
+
+test spice-4.1 {a model check that ngspice calls fatal fails at its first line} -body {
+    spice::figures fatal_error [capture fatal_error]
+} -returnCodes error -result "fatal_error: ngspice: Fatal: Tox = -1e-09 is not positive."
+
+test spice-4.2 {the Fatal error line fails on its own} -body {
+    spice::figures fatal_error [capture fatal_error "Fatal error:"]
+} -returnCodes error -result "fatal_error: ngspice: Fatal error: Fatal error(s) detected during BSIM3V3.3 parameter checking for badox in model m1"
+
+test spice-4.3 {a doAnalyses message fails} -body {
+    spice::figures fatal_error [capture fatal_error "doAnalyses:"]
+} -returnCodes error -result "fatal_error: ngspice: doAnalyses: no such parameter on this device or parameter is missing"
+
+test spice-4.4 {an operating point without a solution fails after its stepping warnings} -body {
+    spice::figures op_aborted [capture op_aborted]
+} -returnCodes error -result "op_aborted: ngspice: Error: Transient op failed, timestep too small"
+
+test spice-4.5 {a timestep that is too small fails} -body {
+    spice::figures op_aborted [capture op_aborted "doAnalyses: OP"]
+} -returnCodes error -result {op_aborted: ngspice: doAnalyses: OP:  Timestep too small; trouble with node "b"}
+
+test spice-4.6 {an aborted simulation fails} -body {
+    spice::figures op_aborted [capture op_aborted "op simulation(s) aborted"]
+} -returnCodes error -result "op_aborted: ngspice: op simulation(s) aborted"
+
+test spice-4.7 {a warning of no such vector fails} -body {
+    spice::figures no_vector [capture no_vector]
+} -returnCodes error -result "no_vector: ngspice: Warning: no such vector ea_missing."
+
+test spice-4.8 {a print of a vector that is not there fails} -body {
+    spice::figures no_vector [capture no_vector "Warning from checkvalid"]
+} -returnCodes error -result "no_vector: ngspice: Warning from checkvalid: vector ea_missing is not available or has zero length."
+
+test spice-4.9 {a display of a vector that is not there fails} -body {
+    spice::figures no_vector [capture no_vector "Error: no such vector"]
+} -returnCodes error -result "no_vector: ngspice: Error: no such vector as ea_missing."
+
+test spice-4.10 {an Error: behind a partial line of stdout fails} -body {
+    spice::figures error_midline [capture error_midline]
+} -returnCodes error -result "error_midline: ngspice: eaError: measure limited to tran, dc, sp, or ac analysis"
+
+test spice-4.11 {a failed meas fails} -body {
+    spice::figures bad_meas [capture bad_meas]
+} -returnCodes error -result "bad_meas: ngspice: Error: measure  ea_ugf_hz  when(WHEN) : out of interval"
+
+test spice-4.12 {the failed line of a meas fails on its own} -body {
+    spice::figures bad_meas [capture bad_meas " meas ac ea_ugf_hz"]
+} -returnCodes error -result "bad_meas: ngspice: meas ac ea_ugf_hz when vdb(out)=0 fall=1 failed!"
+
+test spice-4.13 {a failure that names source is no stepping warning} -body {
+    spice::figures source_missing [capture source_missing]
+} -returnCodes error -result "source_missing: ngspice: Command 'source' failed:"
+
+test spice-4.14 {an interrupted simulation fails} -body {
+    spice::figures source_missing [capture source_missing "    Simulation interrupted"]
+} -returnCodes error -result "source_missing: ngspice: Simulation interrupted due to error!"
+
+test spice-4.15 {gmin and source stepping warnings before convergence pass} -body {
+    spice::figures gmin_stepping [capture gmin_stepping]
+} -result {ea_v_b 9.150606e-01 ea_i_b 1.908494e+01}
+
+test spice-4.16 {a stepping line with an error on it fails} -body {
+    spice::figures run "Error: source stepping failed\n"
+} -returnCodes error -result "run: ngspice: Error: source stepping failed"
+
+test spice-4.17 {a misspelled control command fails} -body {
+    spice::figures unknown_command [capture unknown_command]
+} -returnCodes error -result "unknown_command: ngspice: prnt: no such command available in ngspice"
+
+test spice-4.18 {a write into a folder that is not there fails} -body {
+    spice::figures unknown_command [capture unknown_command "missing_folder/"]
+} -returnCodes error -result "unknown_command: ngspice: missing_folder/swing.txt: No such file or directory"
+
+test spice-4.19 {a singular matrix fails although the operating point converges after it} -body {
+    spice::figures floating_node [capture floating_node]
+} -returnCodes error -result "floating_node: ngspice: Warning: singular matrix:  check node c"
+
+test spice-4.20 {a doAnalyses message behind a partial line fails} -body {
+    spice::figures run "ea_gain1doAnalyses: no such parameter on this device or parameter is missing\n0_db = 6.48e+01\n"
+} -returnCodes error -result "run: ngspice: ea_gain1doAnalyses: no such parameter on this device or parameter is missing"
+
+test spice-5.1 {a figure of inf fails with its name and line} -body {
+    spice::figures not_number [capture not_number]
+} -returnCodes error -result "not_number: ngspice: figure ea_big is not a number: ea_big = inf"
+
+test spice-5.2 {a figure of -inf fails} -body {
+    spice::figures not_number [capture not_number "ea_small ="]
+} -returnCodes error -result "not_number: ngspice: figure ea_small is not a number: ea_small = -inf"
+
+test spice-5.3 {a figure of nan fails} -body {
+    spice::figures not_number [capture not_number "ea_nan ="]
+} -returnCodes error -result "not_number: ngspice: figure ea_nan is not a number: ea_nan = nan"
+
+test spice-5.4 {a figure of -nan fails} -body {
+    spice::figures not_number [capture not_number "ea_minus_nan ="]
+} -returnCodes error -result "not_number: ngspice: figure ea_minus_nan is not a number: ea_minus_nan = -nan"
+
+test spice-5.5 {other spellings of nan and inf that Tcl reads as numbers fail} -body {
+    lmap value {NaN Inf +Infinity -INF} {
+        catch {spice::figures run "ea_gain10_db = $value\n"} message
+        set message
+    }
+} -result {{run: ngspice: figure ea_gain10_db is not a number: ea_gain10_db = NaN} {run: ngspice: figure ea_gain10_db is not a number: ea_gain10_db = Inf} {run: ngspice: figure ea_gain10_db is not a number: ea_gain10_db = +Infinity} {run: ngspice: figure ea_gain10_db is not a number: ea_gain10_db = -INF}}
+
+test spice-5.6 {a garbled figure value fails} -body {
+    spice::figures run "ea_ugf_hz = 1.59e+06\nea_gain10_db = 7.0.2e+01\n"
+} -returnCodes error -result "run: ngspice: figure ea_gain10_db is not a number: ea_gain10_db = 7.0.2e+01"
+
+test spice-5.7 {a figure cut short by a note on stderr fails} -body {
+    spice::figures note_in_figure [capture note_in_figure]
+} -returnCodes error -result "note_in_figure: ngspice: figure ea_gain10_db is not a number: ea_gain10_db = 6.48Note: Starting dynamic gmin stepping"
+
+test spice-5.8 {a figure that overflows or reads as octal fails} -body {
+    lmap value {1e400 -1.7976931348623159e308 010} {
+        catch {spice::figures run "ea_i1_a = $value\n"} message
+        set message
+    }
+} -result {{run: ngspice: figure ea_i1_a is not a number: ea_i1_a = 1e400} {run: ngspice: figure ea_i1_a is not a number: ea_i1_a = -1.7976931348623159e308} {run: ngspice: figure ea_i1_a is not a number: ea_i1_a = 010}}
+
+test spice-5.9 {a meas line with more than one value fails} -body {
+    spice::figures run "mx                  =  9.958335e-01 at=  1.700000e-08\n"
+} -returnCodes error -result "run: ngspice: figure mx is not a number: mx                  =  9.958335e-01 at=  1.700000e-08"
+
+test spice-6.1 {the gmin deck passes through a live run} -setup {
+    file mkdir [file join $work gmin]
+    file copy [file join $captures gmin_stepping.sp] [file join $work gmin]
+} -body {
+    set output [lindex [spice::run [list [file join $work gmin gmin_stepping.sp]]] 1]
+    spice::figures gmin $output
+} -result {ea_v_b 9.150606e-01 ea_i_b 1.908494e+01}
+
+test spice-6.2 {a live run gives the Error: behind a partial line of stdout} -setup {
+    file mkdir [file join $work midline]
+    file copy [file join $captures error_midline.sp] [file join $work midline]
+} -body {
+    set output [lindex [spice::run [list [file join $work midline error_midline.sp]]] 1]
+    spice::figures midline $output
+} -returnCodes error -result "midline: ngspice: eaError: measure limited to tran, dc, sp, or ac analysis"
+
 file delete -force $work
 cleanupTests

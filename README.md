@@ -75,7 +75,7 @@ The tables sweep nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35, 0.5, 1, 2 and 4 um
 
 ## Tests
 
-`make test` runs the unit tests under `tests/` with `tclsh tests/all.tcl`, which ends with a line `N passed, N failed`. A failing case that stays in as a known miss is listed in `tests/misses` with its reason, and does not fail the run. Inputs that the project wrote for the tests are under `tests/cases/`. Each kind of figure that `make size` reports is checked once by other means in `tests/eabench.test`: the DC gain against a hand calculation from gm and gds, the stage currents against the VIN current, the servo's offset against the open-loop sweep, the gain at 10 Hz against the DC slope, and the unity-gain frequency against a transient sine. `tests/gmid.test` checks the tables against a separate simulation of one device.
+`make test` runs the unit tests under `tests/` with `tclsh tests/all.tcl`, which ends with a line `N passed, N failed`. A failing case that stays in as a known miss is listed in `tests/misses` with its reason, and does not fail the run. Inputs that the project wrote for the tests are under `tests/cases/`. The ngspice outputs in `tests/cases/spice/` are real ngspice 45 runs of the small decks beside them, and you regenerate them with `sh tests/cases/spice/capture.sh` after an ngspice update. They check that a sizing run fails on an ngspice failure message, also when the message lands in the middle of a line, and on a figure line whose value is not exactly one finite number. Each kind of figure that `make size` reports is checked once by other means in `tests/eabench.test`: the DC gain against a hand calculation from gm and gds, the stage currents against the VIN current, the servo's offset against the open-loop sweep, the gain at 10 Hz against the DC slope, and the unity-gain frequency against a transient sine. `tests/gmid.test` checks the tables against a separate simulation of one device.
 
 ## Documents
 
