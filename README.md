@@ -97,7 +97,7 @@ An unmet figure may stand only in `signoff/pending`. A miss is printed as pendin
 
 ## Tests
 
-`make test` runs the unit tests under `tests/` with `tclsh tests/all.tcl`, which ends with a line `N passed, N failed`. A failing case that stays in as a known miss is listed in `tests/misses` with its reason, and does not fail the run. Inputs that the project wrote for the tests are under `tests/cases/`. Each kind of figure that `make size` reports is checked once at tt by other means in `tests/eabench.test`, as the table below shows. `tests/gmid.test` checks the tables against a separate simulation of one device. `tests/make.test` runs the table and layout rules in a copy of the project with a stand-in ngspice and Magic.
+`make test` runs the unit tests under `tests/` with `tclsh tests/all.tcl`, which ends with a line `N passed, N failed`. A failing case that stays in as a known miss is listed in `tests/misses` with its reason, and does not fail the run. Inputs that the project wrote for the tests are under `tests/cases/`. The ngspice outputs in `tests/cases/spice/` are real ngspice 45 runs of the small decks beside them, and you regenerate them with `sh tests/cases/spice/capture.sh` after an ngspice update. They check that a sizing run fails on an ngspice failure message, also when the message lands in the middle of a line, and on a figure line whose value is not exactly one finite number. Each kind of figure that `make size` reports is checked once at tt by other means in `tests/eabench.test`, as the table below shows. `tests/gmid.test` checks the tables against a separate simulation of one device. `tests/make.test` runs the table and layout rules in a copy of the project with a stand-in ngspice and Magic.
 
 | Figure | Checked against | Agreement |
 |---|---|---|
