@@ -185,13 +185,13 @@ The landed code was run with bad inputs, and nine cases got through the project'
      - ``tests/size.test``: size-1.1 (a miss stops the run and keeps the given files), size-1.2 to 1.6 (pending rows with and without the best figure, 0.99 % and 1.03 % off, a wildcard key), size-1.7 (a met target), size-1.8 to 1.10 (missing and garbled pending list). ``make size`` with ``tests/cases/size/gain5000.tcl`` was also run on the kit and exited 1 with the committed files unchanged.
    * - 3
      - ``size::vgs`` returned an empty VGS for any lookup error, and ``spice::figures`` missed ngspice's failure messages when they did not start a line.
-     - ``tests/size.test``: size-6.1 to 6.4 (a point off the table against a damaged or missing table). ``tests/gmid.test``: gmid-4.1 to 4.3, 5.2 to 5.21 and 10.1 to 10.12 (error codes, and missing, cut, garbled and short tables with file and line). SPICE_TESTS
+     - ``tests/size.test``: size-6.1 to 6.4 (a point off the table against a damaged or missing table). ``tests/gmid.test``: gmid-4.1 to 4.3, 5.2 to 5.21 and 10.1 to 10.12 (error codes, and missing, cut, garbled and short tables with file and line). ``tests/spice.test``: spice-4.1 and 4.2 (``Fatal error``), 4.6 (``simulation(s) aborted``), 4.7 to 4.9 (``no such vector``), 4.10 and 6.2 (``Error:`` in the middle of a line, captured and live), with 4.3 to 4.20 and 5.1 to 5.9 for further messages and figure lines, each a captured ngspice 45 output in ``tests/cases/spice/``.
    * - 4
      - ``eabench::swing`` took the lowest and highest steps at the limit, so a dip counted as swing and a sweep end as an edge.
      - ``tests/eabench.test``: eabench-1.2 and 1.13 to 1.16 (a limit just under and over a step's slope, a dip on either side, a gain that holds to either end, an operating point below the limit).
    * - 5
      - ``pick::least`` and ``pick::greatest`` took ``nan`` and ``inf`` as numbers.
-     - PICK_TESTS
+     - ``tests/pick.test``: pick-3.1 to 3.12 (nan, inf and -inf first and last, for least and greatest, with unequal values in both orders), pick-3.13 to 3.15 (other spellings, the largest double and a value just past it), pick-4.1 to 4.4 (octal, hexadecimal and binary values), pick-2.4 to 2.6 (the same in ``pick::sigma``), and pick-1.5 with a value that is not a number.
    * - 6
      - The offset sigma, the swing, the gain at the pass-gate points and the headroom voltages had no check by a second means.
      - ``tests/eabench.test``: eabench-5.1 to 5.6 at tt (device vds against the node voltages, .ac gain inside and outside each swing edge and at PG of 0.3 V and VIN - 0.1 V, each tt_mm sample's offset against an open-loop sweep of the same draws, and the sigma against a Pelgrom estimate), with eabench-4.1 to 4.12 for their helpers.
