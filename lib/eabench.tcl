@@ -89,7 +89,7 @@ proc eabench::open_loop {counts targets corner models} {
     return $text
 }
 
-# Write the mismatch bench: samples copies of ldo_ea, each with its own servo
+# Write the mismatch bench, with one copy of ldo_ea and its own servo for each sample
 proc eabench::mismatch {counts targets corner models samples seed} {
     set vin [dict get $targets vin]
     set vref [dict get $targets vref]

@@ -17,15 +17,15 @@ proc pick::extreme {values sense} {
         error "no values to pick from"
     }
     set best ""
-    set bestValue ""
+    set best_value ""
     dict for {key value} $values {
         pick::check "value of $key" $value
-        if {$best eq "" || [expr "\$value $sense \$bestValue"]} {
+        if {$best eq "" || [expr "\$value $sense \$best_value"]} {
             set best $key
-            set bestValue $value
+            set best_value $value
         }
     }
-    return [list $best $bestValue]
+    return [list $best $best_value]
 }
 
 # Refuse a value that is no finite number. Tcl reads nan, inf and an

@@ -69,8 +69,8 @@ proc spice::check_corner {path number corner} {
     return $corner
 }
 
-# Return the model lines of a corner; mismatch selects the _mm section.
-# A block with passives needs the corner's res and cap, which are not set up yet.
+# Return the model lines of a corner, from its _mm section for mismatch.
+# A block with passives fails, because the res and cap corners are not set up yet.
 proc spice::models {corner {mismatch 0} {passives 0}} {
     if {$passives && ([dict exists $corner res] || [dict exists $corner cap])} {
         error "corner [dict get $corner name]: res and cap corners are not set up for blocks with passives"
@@ -89,7 +89,7 @@ proc spice::models {corner {mismatch 0} {passives 0}} {
     return $text
 }
 
-# Run decks in parallel, each in its own folder; return {folder output} pairs
+# Run decks in parallel, each in its own folder, and return each folder with its output
 proc spice::run {decks} {
     variable jobs
     variable pending
@@ -126,7 +126,6 @@ proc spice::start {deck} {
     variable outputs
     set folder [file dirname $deck]
     set outputs($folder) ""
-    set command [list ngspice -b [file tail $deck]]
     set channel [open "|[list sh -c "cd [list $folder] && exec ngspice -b [file tail $deck] 2>&1"]" r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list spice::collect $channel $folder]

@@ -19,7 +19,7 @@ namespace eval targets {
     }
 }
 
-# Read a targets file into a dict; any fault names the file and line
+# Read a targets file into a dict
 proc targets::read {path} {
     variable known
     if {![file readable $path]} {

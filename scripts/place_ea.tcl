@@ -70,7 +70,7 @@ proc read_leaf {path} {
 }
 
 # Order one row's instances, interleaving pairs as ABBA
-proc order_row {entries byname counts} {
+proc order_row {entries by_name counts} {
     set result {}
     foreach entry $entries {
         set lists {}
@@ -81,7 +81,7 @@ proc order_row {entries byname counts} {
             set names {}
             set count [dict get $counts [dict get $ea::groups $group count]]
             for {set index 1} {$index <= $count} {incr index} {
-                lappend names [dict get $byname x$group$index]
+                lappend names [dict get $by_name x$group$index]
             }
             lappend lists $names
         }
@@ -97,7 +97,9 @@ proc order_row {entries byname counts} {
                 lappend result $instance
             }
         } else {
-            foreach names $lists { lappend result {*}$names }
+            foreach names $lists {
+                lappend result {*}$names
+            }
         }
     }
     return $result
@@ -196,14 +198,14 @@ proc place {} {
     step "read [dict size $leaves] leaf cells"
 
     # Order the instances of each type
-    set byname {}
+    set by_name {}
     foreach instance $instances {
-        dict set byname [lindex $instance 0] $instance
+        dict set by_name [lindex $instance 0] $instance
     }
     set rows {n {} p {}}
     set listed {}
     foreach type {n p} {
-        set ordered [order_row [dict get $row_order $type] $byname $counts]
+        set ordered [order_row [dict get $row_order $type] $by_name $counts]
         foreach instance $ordered {
             set cell [lindex $instance 1]
             if {[dict get $leaves $cell type] ne $type} {
@@ -266,13 +268,17 @@ proc place {} {
     foreach instance $lower_row {
         foreach pin $ea::pins {
             set net [dict get [lindex $instance 2] $pin]
-            if {$net ni [dict get $nets lower]} { dict lappend nets lower $net }
+            if {$net ni [dict get $nets lower]} {
+                dict lappend nets lower $net
+            }
         }
     }
     foreach instance $upper_row {
         foreach pin $ea::pins {
             set net [dict get [lindex $instance 2] $pin]
-            if {$net ni [dict get $nets upper]} { dict lappend nets upper $net }
+            if {$net ni [dict get $nets upper]} {
+                dict lappend nets upper $net
+            }
         }
     }
     set lower [dict get $nets lower]
@@ -315,7 +321,9 @@ proc place {} {
     set column [expr {max($lower_end, $upper_end) + $pitch / 2.0}]
     set joined 0
     foreach net $lower {
-        if {$net ni $upper} continue
+        if {$net ni $upper} {
+            continue
+        }
         set y0 [dict get $track_y lower $net]
         set y1 [dict get $track_y upper $net]
         draw metal2 [expr {$column - $half_line}] [expr {$y0 - $line_overhang}] [expr {$column + $half_line}] [expr {$y1 + $line_overhang}]

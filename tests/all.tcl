@@ -9,25 +9,25 @@ proc quit {message} {
 
 # Read the options
 set dir [file join $root tests]
-set missesFile [file join $root tests misses]
+set misses_file [file join $root tests misses]
 if {[llength $argv] % 2 != 0} {
     quit "usage: tclsh tests/all.tcl ?-dir DIR? ?-misses FILE?"
 }
 foreach {option value} $argv {
     switch -- $option {
         -dir {set dir [file normalize $value]}
-        -misses {set missesFile [file normalize $value]}
+        -misses {set misses_file [file normalize $value]}
         default {quit "unknown option '$option' (expected -dir DIR or -misses FILE)"}
     }
 }
 cd $root
 
 # Read the listed misses: test name, then the reason
-if {![file isfile $missesFile] || ![file readable $missesFile]} {
-    quit "$missesFile: misses file is missing or unreadable"
+if {![file isfile $misses_file] || ![file readable $misses_file]} {
+    quit "$misses_file: misses file is missing or unreadable"
 }
-if {[catch {open $missesFile r} channel]} {
-    quit "$missesFile: $channel"
+if {[catch {open $misses_file r} channel]} {
+    quit "$misses_file: $channel"
 }
 set misses [dict create]
 set number 0
@@ -39,11 +39,11 @@ foreach line [split [read $channel] \n] {
     }
     if {![regexp {^([[:alnum:]_.:-]+)\s+(\S.*)$} $line -> name reason]} {
         close $channel
-        quit "$missesFile:$number: expected 'NAME REASON', got '$line'"
+        quit "$misses_file:$number: expected 'NAME REASON', got '$line'"
     }
     if {[dict exists $misses $name]} {
         close $channel
-        quit "$missesFile:$number: $name is listed twice"
+        quit "$misses_file:$number: $name is listed twice"
     }
     dict set misses $name $reason
 }
@@ -60,8 +60,8 @@ if {[llength $files] == 0} {
 
 set passed 0
 set failed 0
-set passedNames [dict create]
-set failedNames [dict create]
+set passed_names [dict create]
+set failed_names [dict create]
 set skips {}
 set broken {}
 foreach file $files {
@@ -101,7 +101,7 @@ foreach file $files {
         continue
     }
 
-    # Collect the case names; tcltest names a failed case on two lines
+    # Collect each case name once, because tcltest names a failed case on two lines
     set failures {}
     foreach {-> name} [regexp -all -line -inline {^==== (\S+) (?:.* )?FAILED$} $output] {
         if {$name ni $failures} {
@@ -125,10 +125,10 @@ foreach file $files {
     incr passed $pass
     incr failed $fail
     foreach name $passes {
-        dict set passedNames $name $tail
+        dict set passed_names $name $tail
     }
     foreach name $failures {
-        dict set failedNames $name $tail
+        dict set failed_names $name $tail
     }
     if {$skip > 0} {
         lappend skips "$skip in $tail"
@@ -137,7 +137,7 @@ foreach file $files {
 
 # Report the failures, the stale misses, then the counts
 set unlisted 0
-dict for {name tail} $failedNames {
+dict for {name tail} $failed_names {
     if {[dict exists $misses $name]} {
         puts "listed failure: $name ([dict get $misses $name])"
     } else {
@@ -146,9 +146,9 @@ dict for {name tail} $failedNames {
     }
 }
 dict for {name reason} $misses {
-    if {[dict exists $passedNames $name]} {
-        puts "listed miss passed: $name (it can be dropped from [file tail $missesFile])"
-    } elseif {![dict exists $failedNames $name]} {
+    if {[dict exists $passed_names $name]} {
+        puts "listed miss passed: $name (it can be dropped from [file tail $misses_file])"
+    } elseif {![dict exists $failed_names $name]} {
         puts "listed miss not run: $name"
     }
 }

@@ -12,8 +12,8 @@ set cases [file join $root tests cases swing]
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] eabench-test-[pid]]
 file mkdir $work
 
-# ramp.txt has slopes 50, 1351, 999, 999.9 and 100 V/V; the 1000 limit sits
-# just above the third and fourth steps, so only the second one counts
+# ramp.txt has slopes of 50, 1351, 999, 999.9 and 100 V/V. The 1000 limit sits
+# just above the third and fourth steps, so only the second one counts.
 test eabench-1.1 {swing keeps only steps at or above the limit} -body {
     lassign [eabench::swing [file join $cases ramp.txt] 1000 -0.5e-3] low high peak slope
     list [format %.4f $low] [format %.4f $high] [format %.0f $peak] [format %.0f $slope]
@@ -35,12 +35,12 @@ test eabench-1.4 {no step at the limit gives an empty swing} -body {
     list $low $high
 } -result {{} {}}
 
-# dip.txt has slopes 50, 1200, 500, 1200, 1200 and 50 V/V; the 500 V/V step
-# splits the span, so each side of the dip gives its own swing
+# dip.txt has slopes of 50, 1200, 500, 1200, 1200 and 50 V/V. The 500 V/V step
+# splits the span, so each side of the dip gives its own swing.
 test eabench-1.13 {a dip in the gain ends the span, on either side of the operating point} -body {
-    lassign [eabench::swing [file join $cases dip.txt] 1000 -1.5e-3] lowLeft highLeft
-    lassign [eabench::swing [file join $cases dip.txt] 1000 1.5e-3] lowRight highRight
-    lmap value [list $lowLeft $highLeft $lowRight $highRight] {format %.3f $value}
+    lassign [eabench::swing [file join $cases dip.txt] 1000 -1.5e-3] low_left high_left
+    lassign [eabench::swing [file join $cases dip.txt] 1000 1.5e-3] low_right high_right
+    lmap value [list $low_left $high_left $low_right $high_right] {format %.3f $value}
 } -result {0.750 0.750 2.450 3.650}
 
 test eabench-1.14 {a gain that holds to the end of the sweep leaves that edge undecided} -body {
@@ -98,7 +98,7 @@ test eabench-2.2 {the hand gain fails on a missing figure} -body {
     eabench::hand_gain {ea_gm_in 1e-6}
 } -returnCodes error -match glob -result "figure * is missing"
 
-# Simulate the tt bench once; the tests below check its figures by other means
+# Simulate the tt bench once for the checks below
 source [file join $root design ldo sizes.tcl]
 set counts [dict get $sizes ea]
 set targets [targets::read [file join $root targets ldo.tcl]]
@@ -110,10 +110,10 @@ set deck [netlist::write [file join $run bench.sp] \
 puts "eabench.test: simulating the open-loop bench at tt"
 lassign [spice::run [list $deck]] folder output
 set figures [spice::figures $folder $output]
-lassign [eabench::swing [file join $run swing.txt] 1000 [dict get $figures ea_offset_v]] swingLow swingHigh - gain
+lassign [eabench::swing [file join $run swing.txt] 1000 [dict get $figures ea_offset_v]] swing_low swing_high - gain
 
 # Return the input of a sweep where its output passes a level
-proc input-at {path level} {
+proc input_at {path level} {
     set points [eabench::read_sweep $path]
     for {set index 1} {$index < [llength $points]} {incr index} {
         lassign [lindex $points [expr {$index - 1}]] x0 y0
@@ -139,7 +139,7 @@ test eabench-3.2 {the stage currents add up to the VIN current within 3 %} -body
 
 test eabench-3.3 {the servo's offset equals the open-loop sweep's within 20 uV} -body {
     set level [expr {[dict get $targets vin] / 2.0}]
-    set swept [input-at [file join $run swing.txt] $level]
+    set swept [input_at [file join $run swing.txt] $level]
     puts [format "eabench.test: servo %.4f mV, sweep %.4f mV" [expr {[dict get $figures ea_offset_v] * 1e3}] [expr {$swept * 1e3}]]
     expr {abs($swept - [dict get $figures ea_offset_v]) < 2e-5}
 } -result 1
@@ -184,8 +184,8 @@ proc solve {matrix vector} {
     return $result
 }
 
-# Fit a quadratic drift plus a sine and cosine of one frequency; return the amplitude
-proc sine-amplitude {path frequency} {
+# Return the amplitude of a sine of one frequency, with a quadratic drift fitted out
+proc sine_amplitude {path frequency} {
     set matrix [lrepeat 5 [lrepeat 5 0.0]]
     set vector [lrepeat 5 0.0]
     set channel [open $path]
@@ -224,7 +224,7 @@ test eabench-3.5 {a transient sine at the unity-gain frequency comes out at unit
     set deck [netlist::write [file join $sine bench.sp] $text]
     puts [format "eabench.test: sine at %.3f MHz" [expr {$frequency / 1e6}]]
     spice::run [list $deck]
-    set ratio [expr {[sine-amplitude [file join $sine sine.txt] $frequency] / 1e-3}]
+    set ratio [expr {[sine_amplitude [file join $sine sine.txt] $frequency] / 1e-3}]
     puts [format "eabench.test: output over input %.3f" $ratio]
     expr {$ratio > 0.7 && $ratio < 1.4}
 } -result 1
@@ -238,11 +238,11 @@ test eabench-3.6 {the sine fit finds a known amplitude under a drift} -setup {
     }
     close $channel
 } -body {
-    format %.5f [sine-amplitude $path 1e6]
+    format %.5f [sine_amplitude $path 1e6]
 } -result 0.00200
 
 # Read the VT mismatch constant of one kit device, in V um
-proc kit-avt {path device} {
+proc kit_avt {path device} {
     if {![file readable $path]} {
         error "$path: kit parameter file is missing"
     }
@@ -259,8 +259,8 @@ proc kit-avt {path device} {
 }
 
 # Return the Pelgrom estimate of the input offset sigma from the VT mismatch of
-# the pair, the mirror and the pull-up; areas are per side in um2
-proc pelgrom-sigma {figures} {
+# the pair, the mirror and the pull-up. The areas are per side, in um2.
+proc pelgrom_sigma {figures} {
     foreach name {avt_n avt_p area_pair area_mirror area_pullup gm_pair gm_mirror first_gain} {
         if {![dict exists $figures $name]} {
             error "figure $name is missing"
@@ -275,7 +275,7 @@ proc pelgrom-sigma {figures} {
 
 # Return the input at which each sample of a wrdata sweep passes a level.
 # The columns come in pairs of input and output, one pair per sample.
-proc sweep-crossings {path level} {
+proc sweep_crossings {path level} {
     if {![file readable $path]} {
         error "$path: mismatch sweep is missing"
     }
@@ -333,7 +333,7 @@ proc sweep-crossings {path level} {
 }
 
 # Open every servo of the mismatch bench behind a switch and sweep a common input
-proc mismatch-sweep {text samples span step} {
+proc mismatch_sweep {text samples span step} {
     set count [regsub -all {(eservo\d+ vfb\d+ 0 vol=')([^ ]+) \+ (\(\([^)]*\) - v\(pg\d+\)\))'} $text \
         {\1\2 + v(loop)*\3 + v(sweep)'} text]
     if {$count != $samples || [string first ".control\n" $text] < 0 || [string first ".endc\n" $text] < 0} {
@@ -350,19 +350,19 @@ proc mismatch-sweep {text samples span step} {
 
 # Return the level at which the gain passes the limit between a held level inside
 # the swing and one outside it, interpolating the log of the gain
-proc edge-level {inside outside limit} {
-    lassign $inside insideLevel insideGain
-    lassign $outside outsideLevel outsideGain
-    if {!($insideGain >= $limit && $outsideGain < $limit)} {
+proc edge_level {inside outside limit} {
+    lassign $inside inside_level inside_gain
+    lassign $outside outside_level outside_gain
+    if {!($inside_gain >= $limit && $outside_gain < $limit)} {
         error [format "gain %.1f inside at %.3f V and %.1f outside at %.3f V do not straddle %s" \
-            $insideGain $insideLevel $outsideGain $outsideLevel $limit]
+            $inside_gain $inside_level $outside_gain $outside_level $limit]
     }
-    set fraction [expr {log(double($insideGain) / $limit) / log(double($insideGain) / $outsideGain)}]
-    return [expr {$insideLevel + $fraction * ($outsideLevel - $insideLevel)}]
+    set fraction [expr {log(double($inside_gain) / $limit) / log(double($inside_gain) / $outside_gain)}]
+    return [expr {$inside_level + $fraction * ($outside_level - $inside_level)}]
 }
 
 # Write a bench of identical ldo_ea copies, each with its pass gate held at one level
-proc level-bench {counts targets corner levels} {
+proc level_bench {counts targets corner levels} {
     set vin [dict get $targets vin]
     set vref [dict get $targets vref]
     set text "* ldo_ea with PG held at [llength $levels] levels at [dict get $corner name], generated by tests/eabench.test\n"
@@ -394,7 +394,7 @@ proc level-bench {counts targets corner levels} {
 }
 
 # Return the figures of one held level: {level gain phase}
-proc held-level {figures index} {
+proc held_level {figures index} {
     foreach name {pg gain phase} {
         if {![dict exists $figures ea_${name}_$index]} {
             error "the level bench printed no ea_${name}_$index"
@@ -404,66 +404,66 @@ proc held-level {figures index} {
 }
 
 source [file join $root scripts size.tcl]
-set mismatchCases [file join $root tests cases mismatch]
-set pdkRoot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set kit [file join $pdkRoot [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}] \
+set mismatch_cases [file join $root tests cases mismatch]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit [file join $pdk_root [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}] \
     libs.tech combined continuous models_global.spice]
 
 test eabench-4.1 {the kit's VT mismatch constants are read for both devices} -body {
-    list [kit-avt $kit nfet_01v8_lvt] [kit-avt $kit pfet_01v8_lvt]
+    list [kit_avt $kit nfet_01v8_lvt] [kit_avt $kit pfet_01v8_lvt]
 } -result {5.456e-03 1.089e-02}
 
 test eabench-4.2 {a kit that is not on the machine fails} -body {
-    kit-avt [file join $pdkRoot nokit libs.tech combined continuous models_global.spice] nfet_01v8_lvt
+    kit_avt [file join $pdk_root nokit libs.tech combined continuous models_global.spice] nfet_01v8_lvt
 } -returnCodes error -match glob -result "*nokit*: kit parameter file is missing"
 
 test eabench-4.3 {a device without a constant fails, and so does a garbled constant} -body {
-    set path [file join $mismatchCases models_global.spice]
-    list [catch {kit-avt $path nfet_01v8} missing] $missing [catch {kit-avt $path pfet_01v8_lvt} garbled] $garbled
-} -result [list 1 "[file join $mismatchCases models_global.spice]: no VT mismatch constant for nfet_01v8" \
-    1 "[file join $mismatchCases models_global.spice]: VT mismatch constant of pfet_01v8_lvt is not a number: '{1.089e-02*sw_mm_scale}'"]
+    set path [file join $mismatch_cases models_global.spice]
+    list [catch {kit_avt $path nfet_01v8} missing] $missing [catch {kit_avt $path pfet_01v8_lvt} garbled] $garbled
+} -result [list 1 "[file join $mismatch_cases models_global.spice]: no VT mismatch constant for nfet_01v8" \
+    1 "[file join $mismatch_cases models_global.spice]: VT mismatch constant of pfet_01v8_lvt is not a number: '{1.089e-02*sw_mm_scale}'"]
 
 # pair 2 * 0.004^2 / 16 = 2e-6, mirror 2 * 0.5^2 * 0.009^2 / 36 = 1.125e-6,
 # pull-up (0.009 / 50)^2 / 0.5 = 6.48e-8, so the root of the sum is 1.7860e-3
 test eabench-4.4 {the Pelgrom estimate adds pair, mirror and pull-up, each term in its place} -body {
-    format %.4e [pelgrom-sigma {avt_n 0.004 avt_p 0.009 area_pair 16 area_mirror 36 area_pullup 0.5
+    format %.4e [pelgrom_sigma {avt_n 0.004 avt_p 0.009 area_pair 16 area_mirror 36 area_pullup 0.5
         gm_pair 2e-7 gm_mirror 1e-7 first_gain 50}]
 } -result 1.7860e-03
 
 test eabench-4.5 {the Pelgrom estimate fails on a missing figure} -body {
-    pelgrom-sigma {avt_n 0.004 avt_p 0.009}
+    pelgrom_sigma {avt_n 0.004 avt_p 0.009}
 } -returnCodes error -result "figure area_pair is missing"
 
 # columns.txt holds a rising and a falling sample, which pass 0.5 on either side of zero
 test eabench-4.6 {each sample of a sweep gives its own crossing} -body {
-    sweep-crossings [file join $mismatchCases columns.txt] 0.5
+    sweep_crossings [file join $mismatch_cases columns.txt] 0.5
 } -result {-0.5 0.5}
 
 test eabench-4.7 {a short row fails naming its line} -body {
-    sweep-crossings [file join $mismatchCases garbled.txt] 0.5
+    sweep_crossings [file join $mismatch_cases garbled.txt] 0.5
 } -returnCodes error -match glob -result "*garbled.txt:2: cannot read sweep line*"
 
 test eabench-4.8 {samples whose inputs disagree fail} -body {
-    sweep-crossings [file join $mismatchCases misaligned.txt] 0.5
+    sweep_crossings [file join $mismatch_cases misaligned.txt] 0.5
 } -returnCodes error -match glob -result "*misaligned.txt:2: the samples do not share one input"
 
 test eabench-4.9 {a sample that never passes the level fails, and so does a missing sweep} -body {
-    list [catch {sweep-crossings [file join $mismatchCases columns.txt] 2.5} message] $message \
-        [catch {sweep-crossings [file join $mismatchCases nothing.txt] 0.5}]
-} -result [list 1 "[file join $mismatchCases columns.txt]: sample 1 never passes 2.5 V" 1]
+    list [catch {sweep_crossings [file join $mismatch_cases columns.txt] 2.5} message] $message \
+        [catch {sweep_crossings [file join $mismatch_cases nothing.txt] 0.5}]
+} -result [list 1 "[file join $mismatch_cases columns.txt]: sample 1 never passes 2.5 V" 1]
 
 test eabench-4.10 {a bench without its servos cannot be opened} -body {
-    mismatch-sweep "* deck\n.control\nop\n.endc\n.end\n" 2 0.01 1e-5
+    mismatch_sweep "* deck\n.control\nop\n.endc\n.end\n" 2 0.01 1e-5
 } -returnCodes error -result "the mismatch bench has 0 servos where 2 were expected, or no control block"
 
 # ln(1.5) / ln(1500 / 700) = 0.5320 of 30 mV below 0.10 V, and ln(1.2) / ln(1.5) = 0.4497 of 30 mV above 1.09 V
 test eabench-4.11 {the edge lies between the held levels, below or above the inside one} -body {
-    list [format %.5f [edge-level {0.10 1500} {0.07 700} 1000]] [format %.5f [edge-level {1.09 1200} {1.12 800} 1000]]
+    list [format %.5f [edge_level {0.10 1500} {0.07 700} 1000]] [format %.5f [edge_level {1.09 1200} {1.12 800} 1000]]
 } -result {0.08404 1.10349}
 
 test eabench-4.12 {an inside gain just under the limit, or an outside gain at it, fails} -body {
-    list [format %.3f [edge-level {0.10 1000} {0.07 700} 1000]] [format %.3f [edge-level {0.10 1500} {0.07 999.9} 1000]] \
-        [catch {edge-level {0.10 999.9} {0.07 700} 1000}] [catch {edge-level {0.10 1500} {0.07 1000} 1000}]
+    list [format %.3f [edge_level {0.10 1000} {0.07 700} 1000]] [format %.3f [edge_level {0.10 1500} {0.07 999.9} 1000]] \
+        [catch {edge_level {0.10 999.9} {0.07 700} 1000}] [catch {edge_level {0.10 1500} {0.07 1000} 1000}]
 } -result {0.100 0.070 1 1}
 
 # Read the open-loop bench's operating point again, this time from the devices
@@ -478,9 +478,9 @@ foreach group {m7 m8 m5 m6 mt ms} {
 }
 append text "let ea_gm_mirror = [eabench::group_sum $counts x1 m8 gm]\nprint ea_gm_mirror\n"
 append text ".endc\n.end\n"
-set deviceRun [file join $work devices]
-netlist::write [file join $deviceRun ldo_ea.spice] [netlist::ea $counts]
-set deck [netlist::write [file join $deviceRun bench.sp] $text]
+set device_run [file join $work devices]
+netlist::write [file join $device_run ldo_ea.spice] [netlist::ea $counts]
+set deck [netlist::write [file join $device_run bench.sp] $text]
 puts "eabench.test: reading the tt operating point from the devices"
 set devices [spice::figures {*}[spice::run [list $deck]]]
 
@@ -518,27 +518,27 @@ test eabench-5.2 {the tail and sink voltages of size::headroom match the devices
 # One 10 uV step of the swing sweep moves PG by about 10 mV at a gain of 1000,
 # so the sweep's edges are known to about that, and the margin lies just past it.
 set margin 0.015
-set levels [list [expr {$swingLow - $margin}] [expr {$swingLow + $margin}] \
-    [expr {$swingHigh - $margin}] [expr {$swingHigh + $margin}] 0.3 [expr {[dict get $targets vin] - 0.1}]]
-set levelRun [file join $work levels]
-netlist::write [file join $levelRun ldo_ea.spice] [netlist::ea $counts]
-set deck [netlist::write [file join $levelRun bench.sp] [level-bench $counts $targets $corner $levels]]
+set levels [list [expr {$swing_low - $margin}] [expr {$swing_low + $margin}] \
+    [expr {$swing_high - $margin}] [expr {$swing_high + $margin}] 0.3 [expr {[dict get $targets vin] - 0.1}]]
+set level_run [file join $work levels]
+netlist::write [file join $level_run ldo_ea.spice] [netlist::ea $counts]
+set deck [netlist::write [file join $level_run bench.sp] [level_bench $counts $targets $corner $levels]]
 puts "eabench.test: holding PG at [join [lmap level $levels {format %.3f $level}] {, }] V"
 set held [spice::figures {*}[spice::run [list $deck]]]
 
 test eabench-5.3 {.ac gains inside and outside each swing edge place it within 10 mV of the sweep's} -body {
     set limit [dict get $targets ea_gain]
-    set low [edge-level [held-level $held 2] [held-level $held 1] $limit]
-    set high [edge-level [held-level $held 3] [held-level $held 4] $limit]
-    puts [format "eabench.test: swing from the sweep %.3f to %.3f V, from .ac %.3f to %.3f V" $swingLow $swingHigh $low $high]
-    list [expr {abs($low - $swingLow) < 0.01}] [expr {abs($high - $swingHigh) < 0.01}]
+    set low [edge_level [held_level $held 2] [held_level $held 1] $limit]
+    set high [edge_level [held_level $held 3] [held_level $held 4] $limit]
+    puts [format "eabench.test: swing from the sweep %.3f to %.3f V, from .ac %.3f to %.3f V" $swing_low $swing_high $low $high]
+    list [expr {abs($low - $swing_low) < 0.01}] [expr {abs($high - $swing_high) < 0.01}]
 } -result {1 1}
 
 test eabench-5.4 {the gain at PG = 0.3 V and VIN - 0.1 V agrees with .ac within 5 %, with the same sense} -body {
     set sweep [file join $run swing.txt]
     set result {}
     foreach index {5 6} {
-        lassign [held-level $held $index] level magnitude phase
+        lassign [held_level $held $index] level magnitude phase
         set ac [expr {cos($phase * acos(-1) / 180) > 0 ? $magnitude : -$magnitude}]
         set slope [eabench::gain_at_output $sweep [lindex $levels $index-1]]
         puts [format "eabench.test: PG %.4f V, sweep %.0f, .ac %.0f at %.1f degrees" $level $slope $ac $phase]
@@ -550,30 +550,30 @@ test eabench-5.4 {the gain at PG = 0.3 V and VIN - 0.1 V agrees with .ac within 
 # Run the size step's mismatch bench, then the same draws with the servos opened
 set samples [dict get $size::options samples]
 set seed [dict get $size::options seed]
-set mismatchText [eabench::mismatch $counts $targets $corner [spice::models $corner 1] $samples $seed]
-set mismatchRun [file join $work mismatch]
-netlist::write [file join $mismatchRun ldo_ea.spice] [netlist::ea $counts]
-set deck [netlist::write [file join $mismatchRun bench.sp] $mismatchText]
+set mismatch_text [eabench::mismatch $counts $targets $corner [spice::models $corner 1] $samples $seed]
+set mismatch_run [file join $work mismatch]
+netlist::write [file join $mismatch_run ldo_ea.spice] [netlist::ea $counts]
+set deck [netlist::write [file join $mismatch_run bench.sp] $mismatch_text]
 puts "eabench.test: simulating $samples tt_mm samples with servos (seed $seed)"
-set servoFigures [spice::figures {*}[spice::run [list $deck]]]
-set servoOffsets {}
+set servo_figures [spice::figures {*}[spice::run [list $deck]]]
+set servo_offsets {}
 for {set index 1} {$index <= $samples} {incr index} {
-    lappend servoOffsets [dict get $servoFigures ea_offset_$index]
+    lappend servo_offsets [dict get $servo_figures ea_offset_$index]
 }
-set sweepRun [file join $work mismatch_sweep]
-netlist::write [file join $sweepRun ldo_ea.spice] [netlist::ea $counts]
-set deck [netlist::write [file join $sweepRun bench.sp] [mismatch-sweep $mismatchText $samples 0.01 2e-5]]
+set sweep_run [file join $work mismatch_sweep]
+netlist::write [file join $sweep_run ldo_ea.spice] [netlist::ea $counts]
+set deck [netlist::write [file join $sweep_run bench.sp] [mismatch_sweep $mismatch_text $samples 0.01 2e-5]]
 puts "eabench.test: sweeping the same samples open-loop"
 spice::run [list $deck]
 
 test eabench-5.5 {every sample's servo offset equals its open-loop sweep's within 20 uV} -body {
-    set swept [sweep-crossings [file join $sweepRun sweep.txt] [expr {[dict get $targets vin] / 2.0}]]
+    set swept [sweep_crossings [file join $sweep_run sweep.txt] [expr {[dict get $targets vin] / 2.0}]]
     set worst 0.0
-    foreach servo $servoOffsets sweep $swept {
+    foreach servo $servo_offsets sweep $swept {
         set worst [expr {max($worst, abs($servo - $sweep))}]
     }
     puts [format "eabench.test: sigma from servos %.3f mV, from sweeps %.3f mV, largest difference %.2f uV" \
-        [expr {[pick::sigma $servoOffsets] * 1e3}] [expr {[pick::sigma $swept] * 1e3}] [expr {$worst * 1e6}]]
+        [expr {[pick::sigma $servo_offsets] * 1e3}] [expr {[pick::sigma $swept] * 1e3}] [expr {$worst * 1e6}]]
     expr {[llength $swept] == $samples && $worst < 2e-5}
 } -result 1
 
@@ -582,12 +582,12 @@ test eabench-5.6 {the offset sigma lies within a factor of 1.5 of the Pelgrom es
     set area [lmap cell {ea_nin ea_pmir ea_pup} {expr {[dict get $ea::units $cell w] * [dict get $ea::units $cell l]}}]
     set first [expr {[dict get $figures ea_gm_in] / ([dict get $figures ea_gds_in]
         + [dict get $figures ea_gds_mir] * [dict get $figures ea_gds_cas] / [dict get $figures ea_gm_cas])}]
-    set hand [pelgrom-sigma [dict create avt_n [kit-avt $kit nfet_01v8_lvt] avt_p [kit-avt $kit pfet_01v8_lvt] \
+    set hand [pelgrom_sigma [dict create avt_n [kit_avt $kit nfet_01v8_lvt] avt_p [kit_avt $kit pfet_01v8_lvt] \
         area_pair [expr {[lindex $area 0] * [dict get $counts n_in]}] \
         area_mirror [expr {[lindex $area 1] * [dict get $counts n_mir]}] \
         area_pullup [expr {[lindex $area 2] * [dict get $counts n_up]}] \
         gm_pair [dict get $figures ea_gm_in] gm_mirror [dict get $devices ea_gm_mirror] first_gain $first]]
-    set sigma [pick::sigma $servoOffsets]
+    set sigma [pick::sigma $servo_offsets]
     puts [format "eabench.test: offset sigma %.3f mV, Pelgrom %.3f mV, ratio %.3f" \
         [expr {$sigma * 1e3}] [expr {$hand * 1e3}] [expr {$sigma / $hand}]]
     expr {$sigma / $hand > 0.67 && $sigma / $hand < 1.5}

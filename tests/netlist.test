@@ -15,7 +15,7 @@ set targets [targets::read [file join $root targets ldo.tcl]]
 set corners [spice::corners [file join $root signoff ldo.limits.toml]]
 
 # Count the leaf instances of one group in a netlist
-proc group-count {text group} {
+proc group_count {text group} {
     return [llength [regexp -all -inline -line "^x${group}\[0-9\]+ " $text]]
 }
 
@@ -43,7 +43,7 @@ test netlist-1.3 {each iteration simulates the netlist of the counts it was give
     set channel [open [file join $work iteration1 tt ldo_ea.spice]]
     set text [read $channel]
     close $channel
-    list $folders [group-count $text ms]
+    list $folders [group_count $text ms]
 } -cleanup {
     rename spice::run {}
     rename spice::run_saved spice::run
@@ -54,8 +54,8 @@ test netlist-1.4 {the committed netlist holds the committed counts} -body {
     set channel [open [file join $root design ldo ldo_ea.spice]]
     set text [read $channel]
     close $channel
-    expr {[group-count $text ms] == [dict get $sizes ea n_sink]
-        && [group-count $text m2] == [dict get $sizes ea n_in]}
+    expr {[group_count $text ms] == [dict get $sizes ea n_sink]
+        && [group_count $text m2] == [dict get $sizes ea n_in]}
 } -result 1
 
 test netlist-2.1 {a group count of zero is refused} -body {
@@ -106,7 +106,7 @@ test netlist-3.2 {a corner without a gain fails} -body {
 } -returnCodes error -result "corner ss has no gain figure"
 
 # Figures of one corner that pass every judgement
-proc corner-figures {args} {
+proc corner_figures {args} {
     set figures {gain 3000 hand_gain 3000 gain10 2000 ea_ugf_hz 1.5e6 swing_low 0.1 swing_high 1.1
         ea_i1_a 50e-9 ea_i2_a 150e-9 ea_ivin_a 230e-9 ea_offset_v 1e-3
         ea_v_x1 1.10 ea_v_x2 1.10 ea_v_d1 0.85 ea_v_o1 0.80 ea_v_tail 0.20 ea_pg_v 0.65
@@ -115,25 +115,25 @@ proc corner-figures {args} {
 }
 
 test netlist-4.1 {a gain just under the target is a miss, just over it is not} -body {
-    set results [dict create tt [corner-figures gain 999.9] ss [corner-figures gain 1000.1] \
+    set results [dict create tt [corner_figures gain 999.9] ss [corner_figures gain 1000.1] \
         mismatch {sigma 2e-3 corner tt}]
     size::judge $results $targets {{name tt temp 27} {name ss temp -40}}
 } -result {{gain tt}}
 
 test netlist-4.2 {a stage current just outside 0.5 to 2 times its target is a miss} -body {
-    set results [dict create tt [corner-figures ea_i1_a 24.9e-9] ss [corner-figures ea_i1_a 25.1e-9] \
-        ff [corner-figures ea_i2_a 300.1e-9] mismatch {sigma 2e-3 corner tt}]
+    set results [dict create tt [corner_figures ea_i1_a 24.9e-9] ss [corner_figures ea_i1_a 25.1e-9] \
+        ff [corner_figures ea_i2_a 300.1e-9] mismatch {sigma 2e-3 corner tt}]
     size::judge $results $targets {{name tt temp 27} {name ss temp -40} {name ff temp 85}}
 } -result {{current tt ea_i1_a} {current ff ea_i2_a}}
 
 # 3 kT/q at 85 C is 92.6 mV
 test netlist-4.6 {a mirror just under 3 kT/q is a miss, just over it is not} -body {
-    set results [dict create ff [corner-figures ea_v_x1 1.2075 ea_v_x2 1.2073] mismatch {sigma 2e-3 corner tt}]
+    set results [dict create ff [corner_figures ea_v_x1 1.2075 ea_v_x2 1.2073] mismatch {sigma 2e-3 corner tt}]
     size::judge $results $targets {{name ff temp 85}}
 } -result {{headroom ff m7}}
 
 test netlist-4.7 {a diode-side cascode just under 3 kT/q is a miss, the output one just over it is not} -body {
-    set results [dict create ff [corner-figures ea_v_d1 1.0075 ea_v_o1 1.0073] mismatch {sigma 2e-3 corner tt}]
+    set results [dict create ff [corner_figures ea_v_d1 1.0075 ea_v_o1 1.0073] mismatch {sigma 2e-3 corner tt}]
     size::judge $results $targets {{name ff temp 85}}
 } -result {{headroom ff m5}}
 
@@ -142,25 +142,25 @@ test netlist-4.8 {headroom fails on a missing node voltage} -body {
 } -returnCodes error -result "figure ea_v_o1 is missing"
 
 test netlist-4.3 {a short mirror raises the cascode-bias stack} -body {
-    set results [dict create ff [corner-figures gain 900 ea_v_x2 1.22]]
+    set results [dict create ff [corner_figures gain 900 ea_v_x2 1.22]]
     set counts [size::adjust {n_vcpd 1 n_up 2} $results {{gain ff}} $targets {{name ff temp 85}}]
     dict get $counts n_vcpd
 } -result 2
 
 test netlist-4.4 {a short output cascode cuts the pull-up} -body {
-    set results [dict create ff [corner-figures gain 900 ea_v_x2 1.10 ea_v_o1 1.05]]
+    set results [dict create ff [corner_figures gain 900 ea_v_x2 1.10 ea_v_o1 1.05]]
     set counts [size::adjust {n_vcpd 1 n_up 2} $results {{gain ff}} $targets {{name ff temp 85}}]
     dict get $counts n_up
 } -result 1
 
 test netlist-4.9 {a short diode-side cascode cuts the cascode-bias stack} -body {
-    set results [dict create ff [corner-figures ea_v_x1 1.10 ea_v_d1 1.05]]
+    set results [dict create ff [corner_figures ea_v_x1 1.10 ea_v_d1 1.05]]
     set counts [size::adjust {n_vcpd 2 n_up 1} $results {{headroom ff m5}} $targets {{name ff temp 85}}]
     dict get $counts n_vcpd
 } -result 1
 
 test netlist-4.5 {with no knob left the adjustment gives up} -body {
-    set results [dict create ff [corner-figures gain 900 ea_v_x2 1.10 ea_v_o1 1.05]]
+    set results [dict create ff [corner_figures gain 900 ea_v_x2 1.10 ea_v_o1 1.05]]
     size::adjust {n_vcpd 8 n_up 1} $results {{gain ff}} $targets {{name ff temp 85}}
 } -result {}
 

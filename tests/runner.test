@@ -10,7 +10,7 @@ set tclsh [info nameofexecutable]
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] runner-test-[pid]]
 file mkdir [file join $work empty]
 
-# Run the runner; return its exit status and its own report lines
+# Return the runner's exit status and its own report lines
 proc runner {args} {
     global tclsh root
     if {[catch {exec $tclsh [file join $root tests all.tcl] {*}$args 2>@1} output options]} {
@@ -35,82 +35,82 @@ proc runner {args} {
 }
 
 # Run the runner on a case folder and a misses file of this suite
-proc run-case {folder misses} {
+proc run_case {folder misses} {
     global cases
     runner -dir [file join $cases $folder] -misses [file join $cases misses $misses]
 }
 
 test runner-1.1 {listed failure first, unlisted second: the second is named} -body {
-    run-case two_failures first
+    run_case two_failures first
 } -result "1
 listed failure: two-1.1 (a wrong result kept in as a listed miss)
 unlisted failure: two-1.3
 1 passed, 2 failed"
 
 test runner-1.2 {unlisted failure first, listed second: the first is named} -body {
-    run-case two_failures second
+    run_case two_failures second
 } -result "1
 unlisted failure: two-1.1
 listed failure: two-1.3 (an error kept in as a listed miss)
 1 passed, 2 failed"
 
 test runner-1.3 {both failures listed: exit 0 and both counted} -body {
-    run-case two_failures both
+    run_case two_failures both
 } -result "0
 listed failure: two-1.1 (a wrong result kept in as a listed miss)
 listed failure: two-1.3 (an error kept in as a listed miss)
 1 passed, 2 failed"
 
 test runner-1.4 {two unlisted failures in one file: both named} -body {
-    run-case two_failures none
+    run_case two_failures none
 } -result "1
 unlisted failure: two-1.1
 unlisted failure: two-1.3
 1 passed, 2 failed"
 
 test runner-1.5 {a failure whose title spans two lines is named} -body {
-    run-case long_title none
+    run_case long_title none
 } -result "1
 unlisted failure: title-1.1
 1 passed, 1 failed"
 
 test runner-1.6 {a folder whose cases all pass exits 0} -body {
-    run-case passing none
+    run_case passing none
 } -result "0
 2 passed, 0 failed"
 
 test runner-2.1 {an error at top level is a broken file, and the sound file still counts} -body {
-    run-case crash_error none
+    run_case crash_error none
 } -result "1
 broken test file: crash.test: exit status 1 before its tcltest summary
 1 passed, 0 failed"
 
 test runner-2.2 {an exit before the summary is a broken file} -body {
-    run-case crash_exit none
+    run_case crash_exit none
 } -result "1
 broken test file: exit.test: exit status 1 before its tcltest summary
 0 passed, 0 failed"
 
 test runner-2.3 {a non-zero exit after the summary is a broken file} -body {
-    run-case exit_after none
+    run_case exit_after none
 } -result "1
 broken test file: after.test: exit status 3 after its tcltest summary
 0 passed, 0 failed"
 
 test runner-2.4 {a failure line that the summary does not count is a broken file} -body {
-    run-case forged_failure none
+    run_case forged_failure none
 } -result "1
 broken test file: forged.test: read 1 passed and 1 failed cases, the summary counts 1 passed and 0 failed
 0 passed, 0 failed"
 
 test runner-2.5 {a second summary line is a broken file} -body {
-    run-case forged_summary none
+    run_case forged_summary none
 } -result "1
 broken test file: forged.test: found 2 tcltest summary lines, expected 1
 0 passed, 0 failed"
 
 test runner-3.1 {a missing misses file fails naming it} -body {
-    run-case passing nothing
+    run_case passing nothing
 } -match glob -result "2
 all.tcl: */misses/nothing: misses file is missing or unreadable"
 
@@ -120,17 +120,17 @@ test runner-3.2 {a folder given as the misses file fails} -body {
 all.tcl: */runner/misses: misses file is missing or unreadable"
 
 test runner-3.3 {a listed name without its reason fails at its line} -body {
-    run-case two_failures no_reason
+    run_case two_failures no_reason
 } -match glob -result "2
 all.tcl: */misses/no_reason:2: expected 'NAME REASON', got 'two-1.1'"
 
 test runner-3.4 {a line that starts with no test name fails at its line} -body {
-    run-case two_failures bad_name
+    run_case two_failures bad_name
 } -match glob -result "2
 all.tcl: */misses/bad_name:2: expected 'NAME REASON', got '{two-1.1 *'"
 
 test runner-3.5 {a name listed twice fails at its second line} -body {
-    run-case two_failures twice
+    run_case two_failures twice
 } -match glob -result "2
 all.tcl: */misses/twice:3: two-1.1 is listed twice"
 
@@ -155,14 +155,14 @@ test runner-3.9 {an option without its value fails} -body {
 all.tcl: usage: tclsh tests/all.tcl ?-dir DIR? ?-misses FILE?"
 
 test runner-4.1 {a listed miss that passes or did not run is printed without failing} -body {
-    run-case passing stale
+    run_case passing stale
 } -result "0
 listed miss passed: pass-1.2 (it can be dropped from stale)
 listed miss not run: gone-1.1
 2 passed, 0 failed"
 
 test runner-4.2 {a skipped case is printed without failing} -body {
-    run-case skipping none
+    run_case skipping none
 } -result "0
 skipped: 1 in skip.test
 1 passed, 0 failed"

@@ -56,7 +56,11 @@ test spice-2.3 {a kit that is not there fails} -setup {
 } -body {
     spice::models {name tt process tt temp 27}
 } -returnCodes error -match glob -result "*nokit*is missing" -cleanup {
-    if {$saved eq ""} { unset env(PDK) } else { set env(PDK) $saved }
+    if {$saved eq ""} {
+        unset env(PDK)
+    } else {
+        set env(PDK) $saved
+    }
 }
 
 test spice-3.1 {an error line in the output fails the figures} -body {

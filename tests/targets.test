@@ -1,4 +1,4 @@
-# Targets and netlist-step tests
+# Targets and netlist_step tests
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -11,8 +11,8 @@ set tclsh [info nameofexecutable]
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] targets-test-[pid]]
 file mkdir $work
 
-# Run the netlist step on a targets and a sizes file; return {code output}
-proc netlist-step {targets sizes} {
+# Run the netlist step on a targets and a sizes file, and return its code and output
+proc netlist_step {targets sizes} {
     global tclsh root work
     set code [catch {exec $tclsh [file join $root scripts netlist.tcl] \
         -targets $targets -sizes $sizes -out $work 2>@1} output]
@@ -61,28 +61,28 @@ test targets-2.3 {moved ignores the spelling of an equal number} -body {
 } -result {}
 
 test targets-3.1 {the netlist step writes the netlist for current sizes} -body {
-    lassign [netlist-step [file join $cases good.tcl] [file join $cases sizes_good.tcl]] code output
+    lassign [netlist_step [file join $cases good.tcl] [file join $cases sizes_good.tcl]] code output
     list $code [file exists [file join $work ldo_ea.spice]]
 } -result {0 1}
 
 test targets-3.2 {the netlist step fails after a target moved} -body {
-    netlist-step [file join $cases moved.tcl] [file join $cases sizes_good.tcl]
+    netlist_step [file join $cases moved.tcl] [file join $cases sizes_good.tcl]
 } -match glob -result "1 *sized for other targets (vout moved in*moved.tcl); run make size*"
 
 test targets-3.3 {the netlist step fails on a missing targets file} -body {
-    netlist-step [file join $cases nothing.tcl] [file join $cases sizes_good.tcl]
+    netlist_step [file join $cases nothing.tcl] [file join $cases sizes_good.tcl]
 } -match glob -result "1 *nothing.tcl: targets file is missing*"
 
 test targets-3.4 {the netlist step fails on a garbled targets file} -body {
-    netlist-step [file join $cases garbled.tcl] [file join $cases sizes_good.tcl]
+    netlist_step [file join $cases garbled.tcl] [file join $cases sizes_good.tcl]
 } -match glob -result "1 *garbled.tcl:11:*"
 
 test targets-3.5 {the netlist step fails on a garbled sizes file naming its line} -body {
-    netlist-step [file join $cases good.tcl] [file join $cases sizes_garbled.tcl]
+    netlist_step [file join $cases good.tcl] [file join $cases sizes_garbled.tcl]
 } -match glob -result "1 *sizes_garbled.tcl:*"
 
 test targets-3.6 {the netlist step fails on a missing sizes file} -body {
-    netlist-step [file join $cases good.tcl] [file join $cases nothing_sizes.tcl]
+    netlist_step [file join $cases good.tcl] [file join $cases nothing_sizes.tcl]
 } -match glob -result "1 *nothing_sizes.tcl: sizes file is missing*"
 
 file delete -force $work
