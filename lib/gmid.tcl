@@ -5,6 +5,14 @@ namespace eval gmid {
     variable cache {}
     variable devices {nfet_01v8_lvt pfet_01v8_lvt}
     variable corners {tt ss ff}
+
+    # Finger widths of the drawn devices in um. The kit's narrow-width effect
+    # moves ID/W by 10 % or more below 3 um, so each width has tables of its
+    # own. Add the width of a new leaf cell here and run make tables.
+    variable widths {
+        nfet_01v8_lvt {1 2}
+        pfet_01v8_lvt {0.42 1.75 2}
+    }
     variable lengths {0.35 0.5 1 2 4}
     variable drains {0.1 0.3 0.6}
     variable columns {vgs id_w gm_id gm_gds ft cgg_w}
@@ -54,13 +62,34 @@ proc gmid::grid {} {
     return [list l $lengths vds $drains]
 }
 
-proc gmid::name {device corner length drain} {
-    return $device/${corner}_L${length}_vds$drain.tbl
+# Return the table widths of a device
+proc gmid::widths {device} {
+    variable widths
+    if {![dict exists $widths $device]} {
+        throw {GMID ARGUMENT} "gmid: unknown device $device (expected one of: [dict keys $widths])"
+    }
+    return [dict get $widths $device]
 }
 
-proc gmid::path {device corner length drain} {
+proc gmid::name {device corner width length drain} {
+    return $device/${corner}_W${width}_L${length}_vds$drain.tbl
+}
+
+proc gmid::path {device corner width length drain} {
     variable dir
-    return [file join $dir [name $device $corner $length $drain]]
+    return [file join $dir [name $device $corner $width $length $drain]]
+}
+
+# Return the table width that a drawn width matches. A width between table
+# widths is refused rather than blended, because ID/W does not follow W
+# smoothly enough near the narrow-width edge.
+proc gmid::table_width {device width} {
+    foreach point [widths $device] {
+        if {$width == $point} {
+            return $point
+        }
+    }
+    throw {GMID GRID} "gmid: w $width of $device has no tables (table widths [widths $device]; add it to gmid::widths in lib/gmid.tcl and run make tables)"
 }
 
 # Name the make command that rebuilds the tables in the current folder
@@ -78,10 +107,10 @@ proc gmid::damaged {where text} {
 }
 
 # Read one table into {rows lines header} and cache it by path
-proc gmid::load {device corner length drain} {
+proc gmid::load {device corner width length drain} {
     variable cache
     variable columns
-    set path [path $device $corner $length $drain]
+    set path [path $device $corner $width $length $drain]
     if {[dict exists $cache $path]} {
         return [dict get $cache $path]
     }
@@ -99,22 +128,22 @@ proc gmid::load {device corner length drain} {
 
     # Every line the sweep script writes ends in a newline, so a last line
     # without one was cut off while the file was written or copied
-    set allLines [split [string trimright $text \n] \n]
+    set all_lines [split [string trimright $text \n] \n]
     if {[string index $text end] ne "\n"} {
-        set where [expr {[string match #* [lindex $allLines end]] ? "header line" : "row"}]
-        damaged $path:[llength $allLines] "table ends in the middle of a $where"
+        set where [expr {[string match #* [lindex $all_lines end]] ? "header line" : "row"}]
+        damaged $path:[llength $all_lines] "table ends in the middle of a $where"
     }
 
     set expected [list device sky130_fd_pr__$device corner $corner \
-        l $length vds $drain columns $columns]
+        w $width l $length vds $drain columns $columns]
     set header {}
-    set headerLines {}
+    set header_lines {}
     set rows {}
     set lines {}
-    set lineNumber 0
-    foreach line $allLines {
-        incr lineNumber
-        if {$lineNumber == 1} {
+    set line_number 0
+    foreach line $all_lines {
+        incr line_number
+        if {$line_number == 1} {
             if {![string match "# gm/ID table*" $line]} {
                 throw {GMID TABLE} "$path:1: header missing (expected \"# gm/ID table\")"
             }
@@ -122,107 +151,107 @@ proc gmid::load {device corner length drain} {
         }
         if {[string match #* $line]} {
             if {[llength $rows]} {
-                throw {GMID TABLE} "$path:$lineNumber: header line after the data rows"
+                throw {GMID TABLE} "$path:$line_number: header line after the data rows"
             }
             set fields [string trim [string range $line 1 end]]
             set key [lindex [split $fields] 0]
             dict set header $key [string trim [string range $fields [string length $key] end]]
-            dict set headerLines $key $lineNumber
+            dict set header_lines $key $line_number
             continue
         }
         if {[string trim $line] eq ""} {
-            throw {GMID TABLE} "$path:$lineNumber: blank line in table"
+            throw {GMID TABLE} "$path:$line_number: blank line in table"
         }
 
         # Check the header once the first row is reached
         if {![llength $rows]} {
-            check-header $path $header $headerLines $expected $lineNumber
-            lassign [sweep $path $header $headerLines $lineNumber] start stop step count
+            check_header $path $header $header_lines $expected $line_number
+            lassign [sweep $path $header $header_lines $line_number] start stop step count
             set tolerance [expr {$step / 100.0}]
         }
 
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != [llength $columns]} {
-            throw {GMID TABLE} "$path:$lineNumber: expected [llength $columns] columns, found [llength $fields]"
+            throw {GMID TABLE} "$path:$line_number: expected [llength $columns] columns, found [llength $fields]"
         }
         foreach field $fields column $columns {
             if {![number $field]} {
-                throw {GMID TABLE} "$path:$lineNumber: $column is not a number: $field"
+                throw {GMID TABLE} "$path:$line_number: $column is not a number: $field"
             }
         }
 
         # Every column but vgs must be positive, because the blend over L takes its logarithm
         foreach field [lrange $fields 1 end] column [lrange $columns 1 end] {
             if {$field <= 0} {
-                throw {GMID TABLE} "$path:$lineNumber: $column is not positive: $field"
+                throw {GMID TABLE} "$path:$line_number: $column is not positive: $field"
             }
         }
         set vgs [lindex $fields 0]
         if {[llength $rows] && $vgs <= [lindex $rows end 0]} {
-            throw {GMID TABLE} "$path:$lineNumber: vgs $vgs does not rise above the row before"
+            throw {GMID TABLE} "$path:$line_number: vgs $vgs does not rise above the row before"
         }
 
         # Hold the rows to the declared sweep
         if {[llength $rows] == $count} {
-            throw {GMID TABLE} "$path:$lineNumber: row beyond the $count rows that the sweep line declares"
+            throw {GMID TABLE} "$path:$line_number: row beyond the $count rows that the sweep line declares"
         }
         if {![llength $rows]} {
             if {abs($vgs - $start) > $tolerance} {
-                damaged $path:$lineNumber [format "first vgs %g differs from the sweep start %g" $vgs $start]
+                damaged $path:$line_number [format "first vgs %g differs from the sweep start %g" $vgs $start]
             }
         } else {
             set previous [lindex $rows end 0]
             if {abs($vgs - $previous - $step) > $tolerance} {
-                damaged $path:$lineNumber [format "vgs steps from %g to %g, the sweep line declares a step of %g" \
+                damaged $path:$line_number [format "vgs steps from %g to %g, the sweep line declares a step of %g" \
                     $previous $vgs $step]
             }
         }
         lappend rows $fields
-        lappend lines $lineNumber
+        lappend lines $line_number
     }
     if {![llength $rows]} {
-        check-header $path $header $headerLines $expected [expr {$lineNumber + 1}]
-        lassign [sweep $path $header $headerLines [expr {$lineNumber + 1}]] start stop step count
-        damaged $path:$lineNumber "table has no rows, the sweep line declares $count"
+        check_header $path $header $header_lines $expected [expr {$line_number + 1}]
+        lassign [sweep $path $header $header_lines [expr {$line_number + 1}]] start stop step count
+        damaged $path:$line_number "table has no rows, the sweep line declares $count"
     }
     set last [lindex $rows end 0]
     if {[llength $rows] < $count} {
-        damaged $path:$lineNumber [format "table stops at vgs %g after %d rows, the sweep line declares %d rows up to %g" \
+        damaged $path:$line_number [format "table stops at vgs %g after %d rows, the sweep line declares %d rows up to %g" \
             $last [llength $rows] $count $stop]
     }
     if {abs($last - $stop) > $tolerance} {
-        damaged $path:$lineNumber [format "last vgs %g differs from the sweep stop %g" $last $stop]
+        damaged $path:$line_number [format "last vgs %g differs from the sweep stop %g" $last $stop]
     }
 
     set table [dict create path $path rows $rows lines $lines \
-        header $header headerLines $headerLines]
+        header $header header_lines $header_lines]
     dict set table spans [spans $table]
     dict set cache $path $table
     return $table
 }
 
-proc gmid::check-header {path header headerLines expected lineNumber} {
+proc gmid::check_header {path header header_lines expected line_number} {
     foreach {key value} $expected {
         if {![dict exists $header $key]} {
-            throw {GMID TABLE} "$path:$lineNumber: header lacks \"# $key\""
+            throw {GMID TABLE} "$path:$line_number: header lacks \"# $key\""
         }
         set found [dict get $header $key]
-        set match [expr {$key in {l vds}
+        set match [expr {$key in {w l vds}
             ? [number $found] && $found == $value
             : $found eq $value}]
         if {!$match} {
-            throw {GMID TABLE} "$path:[dict get $headerLines $key]: header names $key $found, expected $value"
+            throw {GMID TABLE} "$path:[dict get $header_lines $key]: header names $key $found, expected $value"
         }
     }
 }
 
 # Return the declared sweep {start stop step rows} of a table header
-proc gmid::sweep {path header headerLines lineNumber} {
+proc gmid::sweep {path header header_lines line_number} {
     if {![dict exists $header sweep]} {
-        damaged $path:$lineNumber "header lacks \"# sweep\""
+        damaged $path:$line_number "header lacks \"# sweep\""
     }
     set text [dict get $header sweep]
-    set where $path:[dict get $headerLines sweep]
+    set where $path:[dict get $header_lines sweep]
     set fields [regexp -all -inline {\S+} $text]
     if {[llength $fields] != 4 || ![number [lindex $fields 0]] || ![number [lindex $fields 1]]
             || ![number [lindex $fields 2]] || ![string is digit -strict [lindex $fields 3]]} {
@@ -274,18 +303,18 @@ proc gmid::spans {table} {
     return [list vgs [list 0 $last] id_w [list 0 $last] gm_id [list $peak $end]]
 }
 
-# Return {low high lowLine highLine} of a lookup column over its span
+# Return {low high low_line high_line} of a lookup column over its span
 proc gmid::extent {table by} {
     lassign [dict get $table spans $by] first last
     set column [lsearch [list vgs id_w gm_id] $by]
     set rows [dict get $table rows]
     set lines [dict get $table lines]
-    set a [lindex $rows $first $column]
-    set b [lindex $rows $last $column]
-    if {$a <= $b} {
-        return [list $a $b [lindex $lines $first] [lindex $lines $last]]
+    set start_value [lindex $rows $first $column]
+    set end_value [lindex $rows $last $column]
+    if {$start_value <= $end_value} {
+        return [list $start_value $end_value [lindex $lines $first] [lindex $lines $last]]
     }
-    return [list $b $a [lindex $lines $last] [lindex $lines $first]]
+    return [list $end_value $start_value [lindex $lines $last] [lindex $lines $first]]
 }
 
 # Interpolate every column of one table at a value of the lookup column.
@@ -293,9 +322,9 @@ proc gmid::extent {table by} {
 # the same fraction, so that lookups by vgs, id_w and gm_id agree.
 proc gmid::interpolate {table by value} {
     variable columns
-    lassign [extent $table $by] low high lowLine highLine
+    lassign [extent $table $by] low high low_line high_line
     if {$value < $low || $value > $high} {
-        set line [expr {$value < $low ? $lowLine : $highLine}]
+        set line [expr {$value < $low ? $low_line : $high_line}]
         throw {GMID RANGE} [format "%s:%d: %s %s is outside %.4g to %.4g" \
             [dict get $table path] $line $by $value $low $high]
     }
@@ -318,12 +347,12 @@ proc gmid::interpolate {table by value} {
             set upper $middle
         }
     }
-    set a [lindex $rows $lower $column]
-    set b [lindex $rows $upper $column]
+    set lower_value [lindex $rows $lower $column]
+    set upper_value [lindex $rows $upper $column]
     if {$log} {
-        set fraction [expr {log($value / $a) / log($b / $a)}]
+        set fraction [expr {log($value / $lower_value) / log($upper_value / $lower_value)}]
     } else {
-        set fraction [expr {($value - $a) / double($b - $a)}]
+        set fraction [expr {($value - $lower_value) / double($upper_value - $lower_value)}]
     }
 
     set result {}
@@ -364,7 +393,7 @@ proc gmid::neighbours {grid value {log 0}} {
 }
 
 # Check the arguments of a lookup, or of a range when value is left out
-proc gmid::check-arguments {device corner length drain by args} {
+proc gmid::check_arguments {device corner width length drain by args} {
     variable devices
     variable corners
     variable keys
@@ -377,7 +406,7 @@ proc gmid::check-arguments {device corner length drain by args} {
     if {$by ni $keys} {
         throw {GMID ARGUMENT} "gmid: cannot look up by $by (expected one of: $keys)"
     }
-    set numbers [list l $length vds $drain]
+    set numbers [list w $width l $length vds $drain]
     if {[llength $args]} {
         lappend numbers $by [lindex $args 0]
     }
@@ -388,36 +417,37 @@ proc gmid::check-arguments {device corner length drain by args} {
     }
 }
 
-proc gmid::lookup {device corner length drain by value} {
+proc gmid::lookup {device corner width length drain by value} {
     variable lengths
     variable drains
     variable columns
     variable scale
 
-    check-arguments $device $corner $length $drain $by $value
+    check_arguments $device $corner $width $length $drain $by $value
+    set width [table_width $device $width]
 
     # Reject L and VDS beyond the grid at the nearest edge table
-    set lengthPoints [neighbours $lengths $length [expr {$scale eq "log"}]]
-    set drainPoints [neighbours $drains $drain]
-    foreach {name number grid points} [list l $length $lengths $lengthPoints \
-            vds $drain $drains $drainPoints] {
+    set length_points [neighbours $lengths $length [expr {$scale eq "log"}]]
+    set drain_points [neighbours $drains $drain]
+    foreach {name number grid points} [list l $length $lengths $length_points \
+            vds $drain $drains $drain_points] {
         if {[llength $points]} {
             continue
         }
-        set edgeLength [nearest $lengths $length]
-        set edgeDrain [nearest $drains $drain]
-        set table [load $device $corner $edgeLength $edgeDrain]
+        set edge_length [nearest $lengths $length]
+        set edge_drain [nearest $drains $drain]
+        set table [load $device $corner $width $edge_length $edge_drain]
         throw {GMID GRID} [format "%s:%d: %s %s is outside %s to %s" [dict get $table path] \
-            [dict get $table headerLines $name] $name $number \
+            [dict get $table header_lines $name] $name $number \
             [lindex $grid 0] [lindex $grid end]]
     }
 
     # Read every table of the blend before any interpolation, so that a
     # value off one table is never reported while another table is damaged
-    set blendTables {}
-    foreach {gridDrain drainWeight} $drainPoints {
-        foreach {gridLength lengthWeight} $lengthPoints {
-            dict set blendTables $gridLength $gridDrain [load $device $corner $gridLength $gridDrain]
+    set blend_tables {}
+    foreach {grid_drain drain_weight} $drain_points {
+        foreach {grid_length length_weight} $length_points {
+            dict set blend_tables $grid_length $grid_drain [load $device $corner $width $grid_length $grid_drain]
         }
     }
 
@@ -429,21 +459,21 @@ proc gmid::lookup {device corner length drain by value} {
     foreach name $columns {
         dict set result $name 0.0
     }
-    set log [expr {$scale eq "log" && [llength $lengthPoints] > 2}]
-    foreach {gridDrain drainWeight} $drainPoints {
+    set log [expr {$scale eq "log" && [llength $length_points] > 2}]
+    foreach {grid_drain drain_weight} $drain_points {
         set blend {}
         foreach name $columns {
             dict set blend $name 0.0
         }
-        foreach {gridLength lengthWeight} $lengthPoints {
-            set table [dict get $blendTables $gridLength $gridDrain]
+        foreach {grid_length length_weight} $length_points {
+            set table [dict get $blend_tables $grid_length $grid_drain]
             set point [interpolate $table $by $value]
             foreach name $columns {
                 set number [dict get $point $name]
                 if {$log && $name ne "vgs"} {
                     set number [expr {log($number)}]
                 }
-                dict set blend $name [expr {[dict get $blend $name] + $lengthWeight * $number}]
+                dict set blend $name [expr {[dict get $blend $name] + $length_weight * $number}]
             }
         }
         foreach name $columns {
@@ -451,7 +481,7 @@ proc gmid::lookup {device corner length drain by value} {
             if {$log && $name ne "vgs"} {
                 set number [expr {exp($number)}]
             }
-            dict set result $name [expr {[dict get $result $name] + $drainWeight * $number}]
+            dict set result $name [expr {[dict get $result $name] + $drain_weight * $number}]
         }
     }
     dict set result $by [expr {double($value)}]
@@ -475,15 +505,16 @@ proc gmid::nearest {grid value} {
 }
 
 # Return {low high} of a lookup column in one grid table
-proc gmid::range {device corner length drain by} {
+proc gmid::range {device corner width length drain by} {
     variable lengths
     variable drains
-    check-arguments $device $corner $length $drain $by
-    set lengthPoints [neighbours $lengths $length]
-    set drainPoints [neighbours $drains $drain]
-    if {[llength $lengthPoints] != 2 || [llength $drainPoints] != 2} {
+    check_arguments $device $corner $width $length $drain $by
+    set width [table_width $device $width]
+    set length_points [neighbours $lengths $length]
+    set drain_points [neighbours $drains $drain]
+    if {[llength $length_points] != 2 || [llength $drain_points] != 2} {
         throw {GMID ARGUMENT} "gmid: range needs l and vds on the grid ($lengths, $drains)"
     }
-    set table [load $device $corner [lindex $lengthPoints 0] [lindex $drainPoints 0]]
+    set table [load $device $corner $width [lindex $length_points 0] [lindex $drain_points 0]]
     return [lrange [extent $table $by] 0 1]
 }

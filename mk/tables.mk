@@ -8,7 +8,7 @@ TABLE_LIBRARY := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 # List the tables from the sweep script, and group them by device and corner
 TABLE_NAMES := $(shell tclsh scripts/tables.tcl -list)
 TABLE_FILES := $(addprefix $(TABLES_DIR)/,$(TABLE_NAMES))
-TABLE_SWEEPS := $(sort $(foreach name,$(TABLE_NAMES),$(dir $(name))$(firstword $(subst _L, ,$(notdir $(name))))))
+TABLE_SWEEPS := $(sort $(foreach name,$(TABLE_NAMES),$(dir $(name))$(firstword $(subst _W, ,$(notdir $(name))))))
 
 # Stamp this run, so that the closing line counts only the sweeps it ran
 TABLES_RUN := $(shell date +%s.%N)
@@ -39,7 +39,7 @@ $(TABLE_LIBRARY):
 # is not a prerequisite, because it only names the tables, and a change to
 # its grid shows up as tables that do not exist yet.
 define table-sweep
-$(addprefix $(TABLES_DIR)/,$(filter $(1)_L%,$(TABLE_NAMES))) &: scripts/tables.tcl $(TABLE_LIBRARY)
+$(addprefix $(TABLES_DIR)/,$(filter $(1)_W%,$(TABLE_NAMES))) &: scripts/tables.tcl $(TABLE_LIBRARY)
 	@PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh scripts/tables.tcl $(subst /, ,$(1)) $(TABLES_DIR)
 	@echo $(TABLES_RUN) > $(TABLES_DIR)/run/$(subst /,_,$(1))/made
 endef

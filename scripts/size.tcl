@@ -48,12 +48,16 @@ proc size::thermal {corner} {
     return [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
 }
 
-# Return the VGS of a device at one current density, or "" off the table.
-# Any other lookup error, such as a missing or damaged table, is raised.
-proc size::vgs {device corner length current width} {
-    set density [expr {$current / $width}]
+# Return the VGS of count leaf cells in parallel carrying a current, or ""
+# off the table. The lookup uses the table at the cell's own width. Any
+# other lookup error, such as a missing or damaged table, is raised.
+proc size::vgs {cell corner current count} {
+    set unit [dict get $ea::units $cell]
+    set device [string map {sky130_fd_pr__ {}} [dict get $unit device]]
+    set width [dict get $unit w]
+    set density [expr {$current / ($width * $count)}]
     try {
-        set point [gmid::lookup $device [dict get $corner process] $length 0.3 id_w $density]
+        set point [gmid::lookup $device [dict get $corner process] $width [dict get $unit l] 0.3 id_w $density]
     } trap {GMID RANGE} {} {
         return ""
     }
@@ -72,8 +76,8 @@ proc size::first_counts {targets corners} {
     set typical [size::typical $corners]
     set pair [dict get $units ea_nin]
     set length [dict get $pair l]
-    lassign [gmid::range nfet_01v8_lvt [dict get $typical process] $length 0.3 gm_id] low high
-    set point [gmid::lookup nfet_01v8_lvt [dict get $typical process] $length 0.3 gm_id [expr {0.85 * $high}]]
+    lassign [gmid::range nfet_01v8_lvt [dict get $typical process] [dict get $pair w] $length 0.3 gm_id] low high
+    set point [gmid::lookup nfet_01v8_lvt [dict get $typical process] [dict get $pair w] $length 0.3 gm_id [expr {0.85 * $high}]]
     set width [expr {[dict get $targets ea_i1] / 2.0 / [dict get $point id_w]}]
     set by_gm [expr {int(ceil($width / [dict get $pair w]))}]
     set by_area [expr {int(ceil(double([dict get $targets ea_pair_wl]) / ([dict get $pair w] * $length) - 1e-9))}]
@@ -87,17 +91,13 @@ proc size::first_counts {targets corners} {
 
     # cascode gate: the diode stack must sit 4 kT/q above the cascode's VSG
     set vcp_current [expr {[dict get $counts n_vcp] * $unit_current}]
-    set cascode [dict get $units ea_pcas]
-    set long [dict get $units ea_plong]
     set chosen ""
     for {set stack 1} {$stack <= 8 && $chosen eq ""} {incr stack} {
         set fits 1
         foreach corner $corners {
-            set diode [size::vgs pfet_01v8_lvt $corner [dict get $long l] \
-                [expr {$vcp_current * $stack}] [dict get $long w]]
-            set device [size::vgs pfet_01v8_lvt $corner [dict get $cascode l] \
-                [expr {[dict get $targets ea_i1] / 2.0}] \
-                [expr {[dict get $cascode w] * [dict get $counts n_cas]}]]
+            set diode [size::vgs ea_plong $corner [expr {$vcp_current * $stack}] 1]
+            set device [size::vgs ea_pcas $corner [expr {[dict get $targets ea_i1] / 2.0}] \
+                [dict get $counts n_cas]]
             if {$diode eq "" || $device eq "" || $diode - $device < 4 * [size::thermal $corner]} {
                 set fits 0
             }
@@ -107,29 +107,40 @@ proc size::first_counts {targets corners} {
         }
     }
     if {$chosen eq ""} {
-        puts "size: miss: no cascode-bias stack of 1 to 8 units leaves 4 kT/q at every corner; 8 taken"
+        puts "size: first counts: no cascode-bias stack of 1 to 8 units leaves 4 kT/q at every corner; 8 taken"
         set chosen 8
     }
     dict set counts n_vcpd $chosen
 
     # pull-up: its VSG must leave room for the mirror and cascode
-    set pullup [dict get $units ea_pup]
     set chosen ""
     for {set count 4} {$count >= 1 && $chosen eq ""} {incr count -1} {
         set fits 1
+        set shortest ""
         foreach corner $corners {
-            set value [size::vgs pfet_01v8_lvt $corner [dict get $pullup l] \
-                [dict get $targets ea_i2] [expr {[dict get $pullup w] * $count}]]
-            if {$value eq "" || $value < 10 * [size::thermal $corner]} {
+            set value [size::vgs ea_pup $corner [dict get $targets ea_i2] $count]
+            set needed [expr {10 * [size::thermal $corner]}]
+            if {$value eq "" || $value < $needed} {
                 set fits 0
+            }
+            if {$value ne "" && ($shortest eq "" || $value - $needed < [lindex $shortest 1] - [lindex $shortest 2])} {
+                set shortest [list [dict get $corner name] $value $needed]
             }
         }
         if {$fits} {
             set chosen $count
         }
     }
+
+    # Keep one unit when even one leaves too little, and let the simulated headroom judge it
     if {$chosen eq ""} {
-        puts "size: miss: even one pull-up unit leaves less than 10 kT/q for the first stage; 1 taken"
+        if {$shortest eq ""} {
+            puts "size: first counts: one pull-up unit is off the table at some corner; 1 taken"
+        } else {
+            lassign $shortest name value needed
+            puts [format "size: first counts: one pull-up unit leaves a VSG of %.0f mV at %s, under 10 kT/q (%.0f mV); 1 taken" \
+                [expr {1000 * $value}] $name [expr {1000 * $needed}]]
+        }
         set chosen 1
     }
     dict set counts n_up $chosen

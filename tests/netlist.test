@@ -20,7 +20,7 @@ proc group-count {text group} {
 }
 
 test netlist-1.1 {the tables that sizing reads are built} -body {
-    file exists [file join $tables nfet_01v8_lvt tt_L4_vds0.3.tbl]
+    file exists [file join $tables nfet_01v8_lvt tt_W1_L4_vds0.3.tbl]
 } -result 1
 
 test netlist-1.2 {a moved stage current changes the first counts} -body {
