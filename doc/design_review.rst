@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan (lahar-sizer architecture) was checked against the specification (the locked LDO and CAM limits) and the 100 mV-dropout OCL-LDO paper, Sections II and III, before design work began, with hand calculation and single-device ngspice probes of the kit models. Each finding led to a fix in the plan, and a schematic probe of the fixed plan then withdrew the first fix of R9 and added R12, after which a second reading of the changed plan found R13 to R17. No limit was changed.
+Before design work began, the planned circuits of the LDO and the CAM and the planned steps of the sizing tool were checked against the specification (the locked LDO and CAM limits) and against the 100 mV-dropout OCL-LDO paper, Sections II and III. The checks used hand calculation and single-device ngspice probes of the kit models. Each finding changed the planned design. A schematic simulation of the changed LDO (kit transistor models, ideal passives) then withdrew the first fix of R9 and added R12, and a second check of the changed design found R13 to R17. No limit was changed.
 
-This release builds the error amplifier (ldo_ea) together with the gm/ID tables, the targets, and the sizing and netlist steps. The pass device, G1, G2, the passives, the LDO top cell, the LDO benches and the CAM are not built yet. A finding that depends on them stays open under the row of the open-items list (signoff/pending) named in the last column, and the reason given in that row says what is still missing.
+The figures in the Failing case column of the findings come from that hand calculation, from those probes and from that schematic simulation, and none of their benches is in the repository. The figures of the present design are in the Error amplifier document, with the commands that made them.
+
+This release builds the error amplifier (ldo_ea) together with the gm/ID tables, the targets, and the sizing and netlist steps. The pass device, G1, G2, the passives, the LDO top cell, the LDO benches and the CAM are not built yet. A finding that depends on them stays open under the row of the open-items list (``signoff/pending``) named in the Status column, and the reason given in that row says what is still missing.
 
 Findings
 --------
@@ -16,7 +18,7 @@ Findings
      - Severity
      - Failing case
      - Fix, or the reason for none
-     - Covered by
+     - Status
    * - R1
      - high
      - With an NMOS second stage whose load goes to VOUT, G1 and G2 carry (1 - A)·vout on their outputs. At A = 4.5 and 3.2 pF on the gate node, each Cpass couples -1.1·vout onto the pass gate, an inner positive loop with a gain near 3 at tt and no load that a probe at a sense pin leaves closed.
@@ -41,7 +43,7 @@ Findings
      - high
      - At ff and 1 mA the pass device is in triode with gds of about 8.7 mS against gm of 2.8 mS, so the -34 dB DC PSR row needs an amplifier gain of 310 or more even with GPS = 1. Equation (4) of the paper, which leaves out the 1/rds term, is 30 dB away from the circuit.
      - Amplifier DC gain of 1,000 or more at ff and 85 C, from a cascoded first stage. Equation (4) is coded with the 1/rds term and the paper's form is reported beside it.
-     - Amplifier built, with a cascoded pfet_01v8_lvt mirror load and an nfet_01v8_lvt pair at L = 4 um. ``make size`` gives a DC gain of 3274 (tt), 3159 (ss) and 2826 (ff) with PG at VIN/2, and 2710 or more with PG at 0.3 V. ``signoff run`` gives 3253, 3120 and 2853 on the extracted layout (row ea_gain). tests/eabench.test compares the gain with a hand calculation from gm and gds. The DC PSR is open under ``ldo:spec:psr_dc`` and equation (4) under ``equations:ldo``.
+     - Amplifier built, with a cascoded pfet_01v8_lvt mirror load and an nfet_01v8_lvt pair at L = 4 um. ``make size`` holds the DC gain with PG at VIN/2 and with PG at 0.3 V to ea_gain (1,000) at tt, ss and ff, and ``signoff run signoff/ldo.toml`` holds the DC gain on the extracted layout to the ea_gain row at the same corners. The figures of both runs are in Error amplifier, section Figures. tests/eabench.test compares the gain at tt with a hand calculation from gm and gds. The DC PSR is open under ``ldo:spec:psr_dc`` and equation (4) under ``equations:ldo``.
    * - R6
      - high
      - The gate node carries Cpass1 and Cpass2 as well as the pass device, up to 3.7 pF. From standing current to 1 mA at ff the gate moves 0.57 V, which is 2.1 pC within the 1 us edge against a 2 uA sink.
@@ -60,7 +62,7 @@ Findings
    * - R9
      - high
      - Without G2 the two amplifier stages and the output give three low poles, and the phase passes -180 degrees near 20 to 30 kHz with about 60 dB of loop gain. G2 is weak during start-up (VOUT below 1.1 V), and a gain margin read at the first -180 degree crossing would be -60 dB and mean nothing.
-     - gm_db is the smallest -\|T\| over every -180 degree crossing, start-up settling is the last exit from a 2 % band, and the sizing tool prints the loop margins with VOUT at 0.9 and 1.05 V. The first fix, a Miller capacitor, was withdrawn after the schematic probe. At 3 to 10 pF it left the gain margin near 9 dB at ss, broke the full loop (-4 to -6 dB at 5 kHz) and slew-limited the step at 17 mV/us.
+     - gm_db is the smallest -\|T\| over every -180 degree crossing, start-up settling is the last exit from a 2 % band, and the sizing tool prints the loop margins with VOUT at 0.9 and 1.05 V. The first fix, a Miller capacitor, was withdrawn after the schematic simulation of the changed LDO. At 3 to 10 pF it left the gain margin near 9 dB at ss, broke the full loop (-4 to -6 dB at 5 kHz) and slew-limited the step at 17 mV/us.
      - Not built. Open under ``ldo:spec:gain_margin`` and ``ldo:spec:startup``.
    * - R10
      - medium
@@ -74,7 +76,7 @@ Findings
      - tests/targets.test, with a changed, a missing and a garbled targets file.
    * - R12
      - medium
-     - Added by the schematic probe. At ff and 85 C the pass device leaks about 3.4 uA with its gate at VIN (6.3 uA at VIN = 1.5 V), more than the divider carries, so with G1 and G2 off VOUT rises out of regulation.
+     - Added by the schematic simulation of the changed LDO. At ff and 85 C the pass device leaks about 3.4 uA with its gate at VIN (6.3 uA at VIN = 1.5 V), more than the divider carries, so with G1 and G2 off VOUT rises out of regulation.
      - The G-stage currents, which flow whenever IBIAS does, take the leakage. The op bench at ff with VIN = 1.5 V must show VOUT held.
      - Not built. Open under ``ldo:spec:vout`` (op bench at ff) and ``crossings:ldo`` (the VIN = 1.5 V crossing).
    * - R13
@@ -89,37 +91,37 @@ Findings
      - Not built. Open under ``fault:g2_missized``.
    * - R15
      - high
-     - Start-up at ss, -40 C and no load. The input pair wakes only when VREF reaches about 0.5 V, 8.3 us into the 10 us ramp, by which time VOUT has followed VIN to 1.298 V. About 15 uA into 11.2 pF brings it down at 1.35 mV/us, so VOUT reaches 1.224 V after about 55 us against the 50 us row. A cascoded or long-L pull-up would be slower still.
+     - Start-up at ss, -40 C and no load. The input pair wakes only when VREF reaches about 0.5 V, 8.3 us into the 10 us ramp, by which time VOUT has followed VIN to 1.298 V. The finding took the discharge by about 15 uA into 11.2 pF as 1.35 mV/us, so that VOUT would reach 1.224 V only after about 55 us, against the 50 us row. The rate is in fact about 1.34 V/us, so the discharge itself takes about 55 ns, and the risk lies in how soon the amplifier and its bias wake. A cascoded or long-L pull-up would wake more slowly still.
      - The pass gate rests high until the amplifier wakes. The second-stage pull-up stays at L = 1 um and the extra gain comes from a cascoded first stage. The sizing tool checks wake-up and slew.
      - Amplifier part built, with a pfet_01v8_lvt pull-up at L = 1 um without a cascode and the gain taken from the cascoded first stage (``make size``). The resting-high pass gate and the start-up case are open under ``ldo:spec:startup``.
    * - R16
      - high
      - A 200 kohm res_xhigh_po divider at W = 0.35 um spreads VOUT by about 9 mV over 20 tt_mm seeds, and the offset of 4 um2 amplifier devices adds about 17 mV, so 20 samples inside 30 mV pass with only a few percent probability.
      - sigma(VOUT) is budgeted at 9 mV. The divider is drawn at W = 1.41 um (2.5 mV in the same run), the pair at 12 um2 or more and the mirror at 25 um2 or more, and the sizing tool runs the 20-sample case.
-     - Amplifier part built, with the pair at 32 um2 per side (4 units of W = 2 um, L = 4 um) and the mirror at 28 um2 per side (2 units of W = 1.75 um, L = 8 um). ``make size`` gives an input-referred offset sigma of 1.93 mV over 20 tt_mm samples, about 3.9 mV at VOUT through the divider ratio of 2. The divider and the 20-sample row are open under ``ldo:spec:vout_mismatch``.
+     - Amplifier part built. ``make size`` sizes each side of the pair to ea_pair_wl (12 um2) or more and each side of the mirror to ea_mirror_wl (25 um2) or more, and runs the 20-sample case at tt with seed 20261224. The counts and the offset sigma of that run are in Error amplifier, sections Circuit and Figures. The divider and the 20-sample row are open under ``ldo:spec:vout_mismatch``.
    * - R17
      - medium
      - The 0.5 to 2 times current check admits G stages at twice their tt current, which with the divider at ff and resistors low gives about 30 uA against the 25 uA row. The figures of the first check came from a different circuit and had only 0.9 and 1.4 degrees of margin. At ff and no load the pull-up has only 95 mV across it, too little for a cascode, and rows are measured there.
-     - The sizing tool also fails when the total exceeds 20 uA at ff, 85 C and resistors low. The probe figures are marked as no evidence for the final sizes, and the pull-up is not cascoded.
+     - The sizing tool also fails when the total exceeds 20 uA at ff, 85 C and resistors low. The figures of the early probes are not taken as evidence for the final sizes, and the pull-up is not cascoded.
      - The uncascoded pull-up is built. The 20 uA check needs G1 and G2 and is open under ``ldo:spec:iq``.
 
-Cases from the second reading of the plan
------------------------------------------
+Cases raised after the design review
+------------------------------------
 
 Four further cases were raised in an issue filed after the design review. None of them has been simulated, and each is held as a rule in the reason of a pending row until its bench is built.
 
 1. A burst of CAM searches can pull VOUT below 1.1 V before the LDO answers. Each search takes about 0.27 pC at 5 fJ/bit, which is 30 mV on 8.9 pF, so from 1.17 V the third search takes VOUT below 1.1 V. The load step bench is milder than this. The case is not built yet and is kept in the reason of ``system:ldo_cam``, where the system bench must start from an idle CAM into continuous searches at each corner and keep VOUT at 1.1 V or more with no match errors.
 
-2. A retargeted LDO could be signed off against the locked target, because the locked rows fix 1.2 V, 1 mA and 10 pF. The case is still open. The repository overview states that a SIGNOFF PASS covers only the locked 1.2 V, 1 mA, 10 pF target. The sizing step already takes its own limits (gain and currents) from the targets file, but the LDO benches that would take their conditions from the targets are not built. The rule is kept in the reasons of ``ldo:spec:vout`` and ``ldo:spec:undershoot``.
+2. A retargeted LDO could be signed off against the locked target, because the locked rows fix 1.2 V, 1 mA and 10 pF. The case is still open. The repository's overview (lahar-sizer, section "Running") states that a SIGNOFF PASS covers only the locked 1.2 V, 1 mA, 10 pF target. The sizing step already takes its own limits (gain and currents) from the targets file, but the LDO benches that would take their conditions from the targets are not built. The rule is kept in the reasons of ``ldo:spec:vout`` and ``ldo:spec:undershoot``.
 
-3. The phase margin can be misread when the loop gain crosses unity more than once. The loop bench is not built yet. Its rule is kept in the reason of ``ldo:spec:pm``: pm_deg is the smallest distance from -180 degrees over every unity-gain crossing in either direction, and a unit test covers three crossings with the worst one in each position.
+3. The phase margin can be misread when the loop gain crosses unity more than once. The loop bench is not built yet. Its rule is kept in the reason of ``ldo:spec:pm``: pm_deg is the smallest distance from -180 degrees over every unity-gain crossing in either direction, and a unit test must cover three crossings, with the worst one in each position.
 
 4. The start-up bench could pass when VOUT never regulates. The bench is not built yet. Its rule is kept in the reason of ``ldo:spec:startup``: the 2 % band is centred on the DC-regulated VOUT of the same corner and load, and the bench fails when VOUT ends outside the band.
 
 Second design review of the error amplifier
 -------------------------------------------
 
-The error amplifier as first built was given to a reviewer who had no part in it, with the specification, the plan and the amplifier's datasheet. The reviewer simulated ldo_ea alone on the schematic at tt, ss and ff. Effects on the whole LDO were reasoned, not simulated, because G1, G2 and the top cell are not built.
+The error amplifier as first built was checked a second time, against the specification and against the Error amplifier document as it then stood. Its mirror unit was W = 3.5 um, L = 4 um, and a pfet pseudo-resistor biased its sink gate from IBIAS. ldo_ea alone was simulated on the schematic at tt, ss and ff, and the benches of those simulations are not in the repository. Effects on the whole LDO were reasoned, not simulated, because G1, G2 and the top cell are not built.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +137,7 @@ The error amplifier as first built was given to a reviewer who had no part in it
      - Fixed in ldo_ea by removing the pseudo-resistor. The sink gate is now only the port SINKG, and the element that biases it comes with G2. The rule for that element (it must set SINKG within microseconds at power-up) and a startup bench that ramps IBIAS with VIN are kept in the reason of ``ldo:spec:startup``.
    * - F2
      - high
-     - The pseudo-resistor's conductance at zero bias spread from 3.6e-16 S (ss) to 5.4e-9 S (ff), so with 0.2 pF of coupling the sink-gate corner lay near 0.1 Hz at ss and 4 to 5 kHz at ff, outside R13's bound of 2 kHz.
+     - The pseudo-resistor's conductance at zero bias spread from 3.6e-16 S (ss) to 5.4e-9 S (ff), so with 0.2 pF of coupling the sink-gate corner lay below 1 Hz at ss and at 4 to 5 kHz at ff, outside R13's bound of 2 kHz.
      - Removed with F1. The bound stays in the reason of ``ldo:spec:gain_margin`` for G2's bias element.
    * - F3
      - medium
@@ -144,31 +146,30 @@ The error amplifier as first built was given to a reviewer who had no part in it
    * - F4
      - medium
      - The DC gain falls to 113 to 203 with PG at VIN - 95 mV, the no-load pass gate at ff, where the vout, pm, gain_margin and startup rows are taken.
-     - Judged at 1 mA. The 1,000 limit of R5 applies at 1 mA, where PG is low, and ``make size`` holds the gain with PG at 0.3 V to ``ea_gain`` by name (2710 or more, ``make size`` at tt, ss and ff). The gain with PG at VIN - 0.1 V (124 to 235) is printed and not judged, because the no-load rows are open with the LDO.
+     - Judged at 1 mA. The 1,000 limit of R5 applies at 1 mA, where PG is low, and ``make size`` holds the gain with PG at 0.3 V to ``ea_gain`` at tt, ss and ff. The gain with PG at VIN - 0.1 V is printed and not judged, because the no-load rows are open with the LDO. Both gains are in Error amplifier, section Figures.
    * - F5
      - low
      - At ff the mirror's VSG was only 156 mV, so the diode-side cascode had 26 mV across it and the two mirror drains differed by 39 mV, which raised the systematic offset to 2.18 mV.
-     - Fixed. The mirror unit is now W = 1.75 um, L = 8 um (VSG about 0.24 V at ff) and the cascode-bias branch carries 10 nA. ``make size`` reports the source-drain voltage of both mirror halves and both cascodes and counts less than 3 kT/q as a miss. At ff they are now 125, 130, 115 and 171 mV, and the systematic offset is 0.65 mV.
+     - Fixed. The mirror unit is now W = 1.75 um, L = 8 um (VSG about 0.24 V at ff in ``make size``) and the cascode-bias branch carries 10 nA. ``make size`` reports the source-drain voltage of both mirror halves and both cascodes and counts less than 3 kT/q as a miss. These voltages and the systematic offset are in Error amplifier, section Figures, for every corner.
    * - F6
      - low
-     - The offset sigma of 1.91 mV came from one draw. Five other seeds gave 1.82 to 2.62 mV (2.17 mV pooled over 100 samples).
-     - Reported in the datasheet and in the reason of ``ldo:spec:vout_mismatch``. The R16 budget holds with these figures.
+     - The offset sigma of 1.91 mV that ``make size`` gave for the amplifier as first built (20 tt_mm samples, seed 20261224) came from one draw. The same mismatch bench with five other seeds gave 1.82 to 2.62 mV (2.17 mV pooled over 100 samples).
+     - Reported in the Error amplifier document and in the reason of ``ldo:spec:vout_mismatch``. The budget of R16 (sigma of VOUT 9 mV or less) holds with these figures.
    * - F7
      - low
      - R15's wake-up and slew check in the sizing tool was not built and no open item named it.
      - Still open, and now named in the reason of ``ldo:spec:startup``.
    * - F8
      - low
-     - The gain at 10 Hz measured the floating SINKG node rather than the amplifier, and the datasheet did not give SINKG's capacitance.
-     - Fixed. The benches tie SINKG to IBIAS, and the datasheet gives its 0.24 pF.
+     - The gain at 10 Hz measured the floating SINKG node rather than the amplifier, and the Error amplifier document did not give SINKG's capacitance.
+     - Fixed. The benches tie SINKG to IBIAS, and the Error amplifier document gives its 0.24 pF.
 
-On the amplifier as first built, the reviewer also found these to hold: the DC gain at VIN/2 and at VIN = 1.5 V at every corner, the gain with PG at 0.1 to 0.3 V, the cascode bias at VIN = 1.3 and 1.5 V, the sign-off bench's DC slope, and the kit's mismatch per leaf instance.
-
+The same simulations of the amplifier as first built found no fault in the DC gain at VIN/2 and at VIN = 1.5 V at every corner, the gain with PG at 0.1 to 0.3 V, the cascode bias at VIN = 1.3 and 1.5 V, the DC slope of the sign-off bench, and the kit's mismatch per leaf instance. These results belong to that amplifier. On the present one, ``make size`` holds the gain with PG at 0.3 V to ea_gain, and in this release the lower edge of its swing at ff lies just above 0.1 V (Error amplifier, section Figures).
 
 Repairs of the project's own checks
 -----------------------------------
 
-The landed code was run with bad inputs, and nine cases got through the project's own checks. Each was repaired, and a test that fails on the code as it was and passes after the repair now covers it. The tests were run with ``make test`` on a clean clone.
+The project's own checks were run with bad inputs, and nine cases got through them. Each was repaired, and the tests in the last column were added with the repair.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +177,7 @@ The landed code was run with bad inputs, and nine cases got through the project'
 
    * - Item
      - Failing case
-     - Covered by
+     - Tests
    * - 1
      - ``tests/all.tcl`` found failed cases with a regular expression whose first quantifier was lazy, so only the first failed case of a file was named, and a listed failure followed by an unlisted one passed with exit 0.
      - ``tests/runner.test``: runner-1.1 and runner-1.2 (one listed and one unlisted failure, in both orders), runner-1.3 to 1.6, runner-2.1 to 2.5 (broken files), runner-3.1 to 3.9 (missing or garbled misses file, folder and options) and runner-4.1 to 4.2.

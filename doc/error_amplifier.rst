@@ -6,7 +6,7 @@ Error amplifier
 Circuit
 -------
 
-All devices are low-Vt kit devices (nfet_01v8_lvt and pfet_01v8_lvt). Every device is built from repeated leaf cells, whose counts ``make size`` writes to ``design/ldo/sizes.tcl``.
+All devices are low-Vt kit devices (nfet_01v8_lvt and pfet_01v8_lvt). Every device is built from repeated leaf cells. The counts below come from ``make size`` at the tt, ss and ff corners of ``signoff/ldo.limits.toml``, which writes them to ``design/ldo/sizes.tcl``. The currents in the Role column are the design values that follow from the targets file, and the simulated currents are in the Figures section.
 
 .. list-table::
    :header-rows: 1
@@ -17,22 +17,22 @@ All devices are low-Vt kit devices (nfet_01v8_lvt and pfet_01v8_lvt). Every devi
      - Count
      - Nets (D G S)
    * - mb
-     - bias diode, takes IBIAS
+     - bias diode, takes IBIAS (ibias, 20 nA)
      - ea_nbias (1/4)
      - 2
      - IBIAS IBIAS VSS
    * - mt
-     - first-stage tail, 50 nA
+     - first-stage tail (ea_i1, 50 nA)
      - ea_nbias
      - 5
      - TAIL IBIAS VSS
    * - mc
-     - cascode-bias branch, 10 nA
+     - cascode-bias branch (one unit, 10 nA)
      - ea_nbias
      - 1
      - VCP IBIAS VSS
    * - ms
-     - second-stage sink, 150 nA
+     - second-stage sink (ea_i2, 150 nA)
      - ea_nbias
      - 15
      - PG SINKG VSS
@@ -62,11 +62,15 @@ All devices are low-Vt kit devices (nfet_01v8_lvt and pfet_01v8_lvt). Every devi
      - 1
      - PG O1 VIN
 
-The mirror uses the low-voltage cascode form: the mirror gates are tied to D1, above the cascode, and the cascode gates sit at VCP. VCP is a long pMOS diode carrying 10 nA, which places it far enough below VIN that the mirror devices keep about 4 kT/q across them at every corner. The mirror devices are long and narrow (W = 1.75 um, L = 8 um, 28 um2 per side) so that their VSG, about 0.24 V at ff, has room for both the mirror and the cascode. With the first mirror unit (W = 3.5 um, L = 4 um) the VSG at ff was only 0.16 V, and the diode-side cascode sat in triode with 26 mV across it (second design review, F5). The extra gain that the DC PSR needs comes from this cascoded load together with the L = 4 um pair. The pair is not cascoded, because its own gm/gds at L = 4 um (about 120) already sets the first stage's gain once the load is cascoded.
+The mirror uses the low-voltage cascode form. The mirror gates are tied to D1, the drain of the diode-side cascode, and the cascode gates sit at VCP. VCP is set by the long pMOS diode md, which carries the current of mc. ``make size`` chooses the number of md units in series from the gm/ID tables, so that the diode's VSG lies 4 kT/q or more above the cascode's at every corner and the mirror devices keep that much across them. It counts less than 3 kT/q across the mirror, a cascode, the tail or the sink as a miss. The mirror unit is long and narrow (W = 1.75 um, L = 8 um), so that its VSG at ff leaves room for both the mirror and the cascode. The amplifier as first built had a mirror unit of W = 3.5 um and L = 4 um. A schematic simulation of that amplifier alone at ff gave a mirror VSG of only 0.16 V, and its diode-side cascode sat in triode with 26 mV across it (Design review, section "Second design review of the error amplifier", F5). The bench of that simulation is not in the repository.
 
-The pull-up is a single W = 0.42 um, L = 1 um device. Its high current density raises its VSG to about 0.3 V at ff, which keeps O1 low enough for the mirror and the cascode to stay saturated at ff and 85 C. In a schematic probe with a 10.5 um pull-up, O1 sat within 0.1 V of VIN at ff and the gain fell to about 340.
+The extra gain that the DC PSR needs comes from this cascoded load together with the L = 4 um pair. The pair is not cascoded, because its own gm/gds at L = 4 um (about 120 at tt in the operating point of ``make size``) already sets the first stage's gain once the load is cascoded.
 
-The sink gate is the port SINKG. It carries about 0.24 pF of gate capacitance (15 units). When SINKG sits at the IBIAS node, the sink mirrors 150 nA. G2 will couple its class-AB drive onto SINKG through a MIM capacitor, and G2 brings the element that holds SINKG at the bias in DC. The benches tie SINKG to IBIAS until then. A pfet pseudo-resistor inside ldo_ea was tried first and removed, because its conductance spread over seven decades across the corners, it left the sink off for 0.3 ms to 1 s after IBIAS ramped up with VIN, and it pumped the sink gate low under repeated drives at ff (second design review, F1 to F3). The element that G2 brings must conduct alike in both directions, set SINKG within microseconds at power-up, and keep the coupling corner below 2 kHz at every corner.
+The pull-up is built from W = 0.42 um, L = 1 um units. ``make size`` takes the most units (up to four) that keep the pull-up's VSG at 10 kT/q or more at every corner, and the present sizes have one unit. Its high current density raises its VSG to about 0.3 V at ff in the operating point of ``make size``, which keeps O1 low enough for the mirror and the cascode to stay saturated at ff and 85 C. During the first sizing, a schematic simulation at ff with a 10.5 um pull-up put O1 within 0.1 V of VIN, and the gain fell to about 340. The bench of that simulation is not in the repository.
+
+The sink gate is the port SINKG. It carries about 0.24 pF of gate capacitance, which is the Cgg/W of the tt gm/ID table at L = 4 um times the sink's gate width. When SINKG sits at the IBIAS node, the sink mirrors the bias diode in the ratio of their counts, which gives the 150 nA of ea_i2 by design. G2 will couple its class-AB drive onto SINKG through a MIM capacitor, and G2 brings the element that holds SINKG at the bias in DC. The benches tie SINKG to IBIAS until then.
+
+A pfet pseudo-resistor inside ldo_ea was tried first and removed. Its conductance spread over seven decades across the corners, it left the sink off for 0.3 ms to 1 s after IBIAS ramped up with VIN, and it pumped the sink gate low under repeated drives at ff (Design review, section "Second design review of the error amplifier", F1 to F3). These results come from schematic simulations of the amplifier as first built, whose benches are not in the repository. The element that G2 brings must conduct alike in both directions, set SINKG within microseconds at power-up, and keep the coupling corner below 2 kHz at every corner.
 
 Ports
 -----
@@ -79,7 +83,7 @@ Ports
      - Notes
    * - VIN
      - supply
-     - 1.3 V (1.3 to 1.5 V)
+     - 1.3 V (the port's range is 1.3 to 1.5 V)
    * - VSS
      - ground
      -
@@ -102,7 +106,10 @@ Ports
 Figures
 -------
 
-The schematic figures below come from ``make size`` (``design/ldo/ea_report.txt``). The bench holds PG at VIN/2 through a servo far below 1 Hz, loads it with 1.5 pF, and ties SINKG to IBIAS. The DC gain is the slope of the DC transfer at the servo point, and the gain at 10 Hz is read from .ac.
+Schematic
+~~~~~~~~~
+
+These figures come from ``make size`` at the tt, ss and ff corners of ``signoff/ldo.limits.toml`` (VIN = 1.3 V at 27, -40 and 85 C), with the mismatch samples drawn from seed 20261224. ``make size`` writes them to ``design/ldo/ea_report.txt``. The bench runs on the schematic with the kit models. It holds PG at VIN/2 through a servo far below 1 Hz, loads it with 1.5 pF (ea_cgate), and ties SINKG to IBIAS. The DC gain is the slope of the DC transfer at the servo point, taken from an open-loop sweep of VFB over 20 mV either side in 10 uV steps, and the gain at 10 Hz is read from .ac. The swing is the range of PG around the servo point over which the gain of that sweep stays at ea_gain (1,000) or more.
 
 .. list-table::
    :header-rows: 1
@@ -123,22 +130,26 @@ The schematic figures below come from ``make size`` (``design/ldo/ea_report.txt`
      - 3271
      - 3156
      - 2823
-   * - Gain with PG at 0.3 V
+   * - Gain with PG at 0.3 V (1 mA load)
      - 3169
      - 3070
      - 2710
-   * - Gain with PG at VIN - 0.1 V
+   * - Gain with PG at VIN - 0.1 V (no load)
      - 172
      - 235
      - 124
    * - Unity-gain frequency (MHz)
-     - 1.59
-     - 1.88
-     - 1.37
-   * - PG range with gain of 1,000 or more (V)
-     - 0.09 to 1.10
-     - 0.07 to 1.12
-     - 0.11 to 1.07
+     - 1.590
+     - 1.882
+     - 1.374
+   * - Swing, lowest PG (V)
+     - 0.085
+     - 0.072
+     - 0.105
+   * - Swing, highest PG (V)
+     - 1.102
+     - 1.120
+     - 1.071
    * - First-stage current (nA)
      - 48.2
      - 45.5
@@ -148,34 +159,72 @@ The schematic figures below come from ``make size`` (``design/ldo/ea_report.txt`
      - 158.6
      - 161.1
    * - VIN current, IBIAS apart (nA)
-     - 219
-     - 215
-     - 223
+     - 219.4
+     - 214.6
+     - 222.7
    * - Systematic input offset (mV)
      - 0.68
      - 0.86
      - 0.65
-   * - Mirror / diode-side cascode VSD (mV)
-     - 134 / 300
-     - 134 / 519
-     - 125 / 115
-   * - Tail / sink VDS (mV)
-     - 231 / 649
-     - 161 / 649
-     - 294 / 649
+   * - VSD of the mirror, m7 / m8 (mV)
+     - 134 / 136
+     - 134 / 135
+     - 125 / 130
+   * - VSD of the cascodes, m5 / m6 (mV)
+     - 300 / 377
+     - 519 / 611
+     - 115 / 171
+   * - VDS of the tail, mt (mV)
+     - 231
+     - 161
+     - 294
+   * - VDS of the sink, ms (mV)
+     - 649
+     - 649
+     - 649
+   * - 3 kT/q (mV)
+     - 78
+     - 60
+     - 93
+   * - Input-referred offset sigma, 20 tt_mm samples (mV)
+     - 1.93
+     - not run
+     - not run
 
-The input-referred offset sigma is 1.93 mV over 20 tt_mm samples (seed 20261224), which is about 3.9 mV at VOUT through the divider ratio of 2. Other seeds gave 1.82 to 2.62 mV in the second design review, so treat the figure as one draw.
+The swing covers the 1 mA pass gate (PG at 0.3 V) at every corner, and the DC PSR row is taken there. ``make size`` holds the gain with PG at 0.3 V to ea_gain at every corner, as well as 3 kT/q across the mirror, the cascodes, the tail and the sink. Near the no-load pass gate (PG at VIN - 0.1 V) the pull-up leaves saturation and the gain falls far below ea_gain. The rows that are taken at no load (vout, pm, gain_margin and startup) must be met with that gain.
 
-The gain stays at 1,000 or more down to PG = 0.1 V, which covers the 1 mA load, where the DC PSR row is taken. ``make size`` holds the gain with PG at 0.3 V to ``ea_gain`` at every corner, as well as 3 kT/q across the mirror, the cascodes, the tail and the sink. Near the no-load pass gate (PG at VIN - 0.1 V) the pull-up leaves saturation and the gain falls to 124 to 235. The rows that are taken at no load (vout, pm, gain_margin and startup) must be met with that gain.
+The offset sigma doubles at VOUT through the divider ratio of 2. It comes from one draw of 20 samples. The mismatch bench of the amplifier as first built was also run with five other seeds during the second design review and gave 1.82 to 2.62 mV. Those runs are not in the repository, so treat the figure as one draw.
 
-``signoff run signoff/ldo.toml`` simulates the same bench (``design/ldo/bench_ea.sp``) on the extracted layout. The DC gain there is 3253 (tt), 3120 (ss) and 2853 (ff) against the ea_gain row of 1,000, and the gain at 10 Hz is 70.3, 69.9 and 69.1 dB against the stretch row ea_gain_10hz of 60 dB.
+With IBIAS, the amplifier draws 239 nA at tt in the ``make size`` run, which is the VIN current of the schematic table and the 20 nA of IBIAS. The targets ibias, ea_i1 and ea_i2 add up to 220 nA. The difference is the cascode-bias branch (mc) and a second stage that runs above its 150 nA target. The quiescent row of 25 uA is far from either.
 
-The bias branches draw about 0.23 uA with IBIAS, against 0.22 uA in the plan's budget, because of the 10 nA cascode-bias branch. The quiescent row of 25 uA is far from this.
+Extracted layout
+~~~~~~~~~~~~~~~~
+
+These figures come from ``signoff run signoff/ldo.toml``, which ``make signoff`` and ``make test`` run, at the tt, ss and ff corners of ``signoff/ldo.limits.toml``. The sign-off simulates the bench ``design/ldo/bench_ea.sp``, which ``make netlist`` writes, on the netlist extracted from the layout. It has the same servo, load and SINKG tie as the bench of ``make size``, and takes the DC gain as the slope of the DC transfer over 0.1 mV around the servo point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - ea_gain (DC gain)
+     - 1,000 or more
+     - 3253
+     - 3120
+     - 2853
+   * - ea_gain_10hz (gain at 10 Hz, stretch row)
+     - 60 dB or more
+     - 70.3 dB
+     - 69.9 dB
+     - 69.1 dB
 
 Limits of this release
 ----------------------
 
-These cases were simulated on the schematic outside ``make size``, and are not in CI:
+These cases were simulated on the schematic outside ``make size``. Their benches are not in the repository, and they do not run in CI.
 
-* At VIN = 1.5 V (the crossing outside CI) the DC gain was 3587 (tt), 3489 (ss) and 3122 (ff), with PG held at 0.75 V. This probe ran on the first mirror unit (W = 3.5 um, L = 4 um) and was not repeated on the present one.
-* With VIN and VREF ramping from 0 over 10 us, PG stays near 0 V until VIN passes about 0.9 V at tt and ss. The amplifier alone therefore does not rest the pass gate high, and the start-up hold that the LDO needs comes with the LDO top cell (``ldo:spec:startup``).
+* At VIN = 1.5 V, the top of the port's range, which the locked corners do not cover, the DC gain was 3587 (tt), 3489 (ss) and 3122 (ff) with PG held at 0.75 V. This bench ran on the amplifier as first built (mirror unit W = 3.5 um, L = 4 um) and was not repeated on the present one.
+* With VIN and VREF ramping from 0 over 10 us at tt and ss, PG stayed near 0 V until VIN passed about 0.9 V. The amplifier alone therefore does not rest the pass gate high, and the start-up hold that the LDO needs comes with the LDO top cell (``ldo:spec:startup``).

@@ -1,28 +1,34 @@
 Error amplifier layout
 ======================
 
-The error amplifier ``ldo_ea`` is laid out from six leaf cells drawn in Magic, one for each kit device size in ``lib/ea.tcl``. The cells are drawn by ``scripts/draw_ea_cells.tcl``, a Magic script of paint commands, and the committed ``cells/ea_*.mag`` files are its output. Each carries a ``generator`` property that names the script, so you edit the script and run it again rather than the cell (``magic -dnull -noconsole -rcfile ... scripts/draw_ea_cells.tcl``). The script stops when Magic's full DRC finds an error in a cell. The placer ``scripts/place_ea.tcl`` arrays them by the counts in ``design/ldo/sizes.tcl``, routes every pin in a channel between two rows of cells, and writes ``build/gds/ldo_ea.gds``. It also saves ``build/mag/ldo_ea.mag``, which you can open in Magic with ``cells/`` on the search path. When the sizes change, you run the placer again and the layout follows.
+The error amplifier ``ldo_ea`` is laid out from six leaf cells drawn in Magic, one for each kit device size in ``lib/ea.tcl``. The placer ``scripts/place_ea.tcl`` arrays them by the counts in ``design/ldo/sizes.tcl``, routes every pin in a channel between two rows of cells, and writes ``build/gds/ldo_ea.gds``. It also saves ``build/mag/ldo_ea.mag``, which you can open in Magic with ``cells/`` on the search path. When the sizes change, you run the placer again and the layout follows.
 
 Building the layout
 -------------------
 
 Run ``make layout`` from the repository root. The rule runs Magic in batch mode::
 
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/place_ea.tcl
+    magic -dnull -noconsole -rcfile /opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc scripts/place_ea.tcl
 
-The placer prints one line for each step and finishes in well under a second. It exits with status 1 and an error line when a count is missing or is not a positive integer, a leaf cell or one of its pins is missing, or an nMOS device has its body on a net other than VSS. Magic exits with status 0 when it cannot parse its script, so the make rule removes the old GDS before the run and fails when no new one is written.
+The rcfile is the kit's magicrc, shown here with the default ``PDK_ROOT`` and ``PDK``. The placer prints one line for each step and finishes in well under a second. It exits with status 1 and an error line when a count is missing or is not a positive integer, a leaf cell or one of its pins is missing, or an nMOS device has its body on a net other than VSS. Magic exits with status 0 when it cannot parse its script, so the make rule removes the old GDS before the run and fails when no new one is written.
+
+The leaf cells are drawn by ``scripts/draw_ea_cells.tcl``, a Magic script of paint commands, and the committed ``cells/ea_*.mag`` files are its output. Each carries a ``generator`` property that names the script, so you edit the script and run it again rather than the cell. Run it from the repository root::
+
+    magic -dnull -noconsole -rcfile /opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc scripts/draw_ea_cells.tcl
+
+The script stops when Magic's full DRC finds an error in a cell.
 
 You check the result with the sign-off command::
 
     signoff extract signoff/ldo.toml ldo_ea
     signoff run signoff/ldo.toml --only drc,lvs,pex
 
-The first command runs LVS alone and takes seconds. The second runs the KLayout and Magic DRC decks, LVS and extraction.
+The first command runs the LVS match alone, takes seconds, and writes the extracted netlist to ``build/extracted/ldo_ea.spice``. The second runs the KLayout and Magic DRC decks, LVS and extraction.
 
 Leaf cells
 ----------
 
-Each leaf cell contains one transistor with its gate running across the cell, so that the channel length is vertical. The source is at the bottom of the device, the drain at the top and the gate contact at the right. The body tap runs along the bottom edge of the cell. In an nMOS cell it is a ptap into the substrate, and in a pMOS cell it is an ntap in the cell's own nwell, which fills the outline.
+The table gives the outlines of the committed cells, which ``scripts/draw_ea_cells.tcl`` drew. Each leaf cell contains one transistor with its gate running across the cell, so that the channel length is vertical. The source is at the bottom of the device, the drain at the top and the gate contact at the right. The body tap runs along the bottom edge of the cell. In an nMOS cell it is a ptap into the substrate, and in a pMOS cell it is an ntap in the cell's own nwell, which fills the outline.
 
 .. list-table::
    :header-rows: 1
@@ -90,10 +96,10 @@ Each pin is a metal2 pad 0.28 um wide on its own column, with a via1 to the meta
      - 2, or 3 in the 0.42 um cells
      - body tap rail
    * - G
-     - last column
+     - last column, or 2 in the 0.42 um cells
      - gate contact strip
 
-The subcircuit of each cell is in ``cells/CELL.spice``, and its text is exactly what ``ea::unit_subckt`` returns, so the layout and the schematic netlist use the same pin order (D G S B).
+The subcircuit of each cell is in a file of the same name in ``cells/`` (for example ``cells/ea_nbias.spice``), and its text is exactly what ``ea::unit_subckt`` returns, so the layout and the schematic netlist use the same pin order (D G S B).
 
 Placement
 ---------
@@ -112,12 +118,14 @@ The placer expands the device groups with ``ea::instances`` and orders them in t
 
 The input pair m1 and m2, the cascodes m5 and m6, and the mirror m7 and m8 are interleaved in an ABBA pattern (ABBAABBA for four units each), so that a gradient along the row shifts both halves of a pair alike. A group that is not named in the order is placed at the end of its row.
 
-The nMOS list starts in the lower row and the pMOS list in the upper row. While this makes the layout narrower, the last instance of the longer row is moved to the end of the other row, so that the rows fold around the end of the channel. With the current sizes, seven units of ms move to the upper row. The upper row is placed upside down, so that its taps face away from the channel.
+The nMOS list starts in the lower row and the pMOS list in the upper row. While this makes the layout narrower, the last instance of the longer row is moved to the end of the other row, so that the rows fold around the end of the channel. The placer prints how many instances moved, and the Figures section gives the count for the present sizes. The upper row is placed upside down, so that its taps face away from the channel.
 
 A gap is left between neighbours in a row in two cases:
 
 - 0.46 um between an nMOS and a pMOS cell,
-- 1.38 um between pMOS cells whose wells are on different nets, which keeps such wells 1.27 um or more apart. The present amplifier has its every pMOS body on VIN, so this gap is not used now.
+- 1.38 um between pMOS cells whose wells are on different nets, which keeps such wells 1.27 um or more apart.
+
+Every pMOS body of the present amplifier is on VIN, so the second gap is not used now.
 
 Only VSS may tap the substrate, because two grounds that both tap it are shorted in extraction. The placer therefore refuses an nMOS device whose body is on another net.
 
@@ -142,9 +150,51 @@ The channel holds one metal3 track for each net of the lower row and, above them
    * - Shortest track
      - 1.0
 
-Each port (VIN, VSS, IBIAS, VREF, VFB, PG, SINKG) is labelled on metal3 at the left end of its track, on the lower track when the net has two. Internal nets such as TAIL, D1, O1 and MD_S1 are not labelled.
+Each port (VIN, VSS, IBIAS, VREF, VFB, PG, SINKG) is labelled on metal3 at the left end of its track, on the lower track when the net has two. Internal nets such as TAIL, D1, O1, X1, X2 and VCP are not labelled.
 
-With the sizes of this release (41 units), the placer reports 49.2 x 27.1 um, or 1,334 um2, and sign-off measures 1,341 um2 (make layout and signoff run). The channel takes about half of that height, and it grows by 0.64 um for each net that a row adds.
+The channel grows by 0.64 um for each net that a row adds.
+
+Figures
+-------
+
+These figures come from ``make layout`` with the counts of ``design/ldo/sizes.tcl``, which ``make size`` wrote at the tt, ss and ff corners of ``signoff/ldo.limits.toml``, except the last two, which come from ``signoff run signoff/ldo.toml``. Layout and extraction take no corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Leaf instances
+     - 41
+     - ``make layout``
+   * - Instances in the lower and upper row
+     - 21 and 20
+     - ``make layout``
+   * - Units of ms moved to the upper row
+     - 10
+     - ``make layout``
+   * - Metal3 tracks of the lower and upper row
+     - 10 and 9
+     - ``make layout``
+   * - Nets joined beyond the ends of the rows
+     - 6
+     - ``make layout``
+   * - Size (um)
+     - 49.16 x 27.14
+     - ``make layout``
+   * - Area (um2)
+     - 1,334
+     - ``make layout``
+   * - Channel height (um)
+     - about 12.1
+     - ``make layout``
+   * - Area (um2)
+     - 1,341
+     - ``signoff run signoff/ldo.toml`` (LVS)
+   * - Wiring capacitance (fF)
+     - 215.4
+     - ``signoff run signoff/ldo.toml`` (extraction)
 
 Limitations
 -----------
