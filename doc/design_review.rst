@@ -164,7 +164,7 @@ The error amplifier as first built was checked a second time, against the specif
      - The gain at 10 Hz measured the floating SINKG node rather than the amplifier, and the Error amplifier document did not give SINKG's capacitance.
      - Fixed. The benches tie SINKG to IBIAS, and the Error amplifier document gives its 0.24 pF.
 
-The same simulations of the amplifier as first built found no fault in the DC gain at VIN/2 and at VIN = 1.5 V at every corner, the gain with PG at 0.1 to 0.3 V, the cascode bias at VIN = 1.3 and 1.5 V, the DC slope of the sign-off bench, and the kit's mismatch per leaf instance. These results belong to that amplifier. On the present one, ``make size`` holds the gain with PG at 0.3 V to ea_gain, and in this release the lower edge of its swing at ff lies just above 0.1 V (Error amplifier, section Figures).
+The same simulations of the amplifier as first built found no fault in the DC gain at VIN/2 and at VIN = 1.5 V at every corner, the gain with PG at 0.1 to 0.3 V, the cascode bias at VIN = 1.3 and 1.5 V, the DC slope of the sign-off bench, and the kit's mismatch per leaf instance. These results belong to that amplifier. On the present one, ``make size`` holds the gain with PG at 0.3 V to ea_gain, and in this release the lower edge of its swing at ff lies at 0.100 V (Error amplifier, section Figures).
 
 Repairs of the project's own checks
 -----------------------------------
@@ -207,3 +207,73 @@ The project's own checks were run with bad inputs, and nine cases got through th
      - ``tests/make.test`` (in a copy of the project with a stand-in ngspice and Magic): make-1.1 to 1.5 (rebuilding and the closing line), make-1.6, 1.7 and 2.1 (kit nokit), make-2.2 and 2.3 (an empty GDS is deleted), make-2.4 to 2.6 (leaf cells). ``tests/gmid.test``: gmid-5.7 (a sweep that stops at 0.38 V).
 
 No reported figure of the error amplifier changed with these repairs. The report gained the voltage across the tail and the sink and the least full-load gain (``make size`` at tt, ss and ff).
+
+Tables at the drawn widths
+--------------------------
+
+The gm/ID tables were first swept at W = 5 um alone, while every leaf device is 0.42 to 2 um wide. At VGS = 0.6 V, L = 1 um and VDS = 0.3 V at tt, a single-finger W = 3 um device differed from the W = 5 um table by about 10 % (nfet) and 11 % (pfet) in ID/W, because of the kit's narrow-width effect (``tests/gmid.test``, gmid-2.3 and gmid-2.4, which stood as listed misses). The first counts of ``make size`` therefore came from devices that are not drawn.
+
+The tables are now swept at each finger width that a leaf cell draws (``gmid::widths`` in ``lib/gmid.tcl``), a lookup takes the width, and ``make size`` looks up each leaf cell at its own width. A width without tables fails with ``GMID GRID`` rather than being read from another width. A new width, such as a finger of the pass device, is one more entry in that list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Tests
+   * - A table describes single-finger and two-finger devices of its own width (ID/W and gm/ID within 2 %)
+     - ``tests/gmid.test``: gmid-2.1 and 2.2 (two fingers of 1 and 1.75 um), gmid-2.3 and 2.4 (one finger of 1 and 0.42 um, the narrowest drawn widths), each against its own ngspice simulation at tt
+   * - A width without tables, one just past a table width, and a width that is not a number
+     - gmid-2.5 (the W = 3 um device of the old cases), gmid-11.2 and gmid-11.5
+   * - A table whose header names another width
+     - gmid-11.1
+   * - The narrow and the wide pfet tables differ, so a sweep that dropped the width would fail
+     - gmid-11.3 (0.42 against 2 um at VGS = 0.45 V, ratio between 1.1 and 1.4)
+   * - Every leaf cell of the amplifier has tables at its width
+     - gmid-11.4
+   * - ``size::vgs`` looks up a leaf cell at its own width, L and process, at the current density of its count, and fails on a width without tables
+     - ``tests/size.test``: size-6.5 and size-6.6
+   * - The first-count rule for the pull-up names the corner of the largest shortfall
+     - size-5.4 (two sets of VSG, each in both corner orders)
+   * - The table rules of ``make`` with the widths
+     - ``tests/make.test``: make-1.1 to 1.5 (225 tables in six sweeps)
+
+gmid-2.3 and gmid-2.4 now pass and have left the list of misses. gmid-6.7, which compares a pfet lookup at L = 0.75 um and VDS = 0.45 V with a simulated device, passed at W = 5 um and fails at W = 2 um by 5.6 % in ID/W against its 5 % tolerance, so it is now a listed miss. No drawn device lies between grid lengths. gmid-7.3 stays a listed miss at W = 2 um (4.4 % in gm/gds).
+
+With the drawn widths, ``make size`` at tt, ss and ff (seed 20261224) takes three units on each side of the input pair instead of four, and the figures of the error amplifier changed as below. The first-count rule of the pull-up now reports one unit 7 mV short of 10 kT/q at ff, and the simulated headroom of the mirror and the cascodes still holds (Error amplifier, section Circuit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - W = 5 um tables
+     - Drawn widths
+     - Run
+   * - Units on each side of the pair
+     - 4
+     - 3
+     - ``make size``
+   * - Least DC gain (ff)
+     - 2826
+     - 2814
+     - ``make size``
+   * - Least gain with PG at 0.3 V (ff)
+     - 2710
+     - 2687
+     - ``make size``
+   * - Offset sigma, 20 tt_mm samples (mV)
+     - 1.93
+     - 2.28
+     - ``make size``, seed 20261224
+   * - Least DC gain on the extracted layout (ff)
+     - 2853
+     - 2843
+     - ``signoff run signoff/ldo.toml``
+   * - Least gain at 10 Hz on the extracted layout (ff, dB)
+     - 69.1
+     - 69.10
+     - ``signoff run signoff/ldo.toml``
+   * - Layout area (um2)
+     - 1,334
+     - 1,272
+     - ``make layout``

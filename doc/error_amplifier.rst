@@ -39,7 +39,7 @@ All devices are low-Vt kit devices (nfet_01v8_lvt and pfet_01v8_lvt). Every devi
    * - m1, m2
      - input pair (VREF on the diode side, VFB on the output side)
      - ea_nin (2/4)
-     - 4 each
+     - 3 each
      - D1/O1, VREF/VFB, TAIL
    * - m7, m8
      - mirror load to VIN
@@ -64,9 +64,11 @@ All devices are low-Vt kit devices (nfet_01v8_lvt and pfet_01v8_lvt). Every devi
 
 The mirror uses the low-voltage cascode form. The mirror gates are tied to D1, the drain of the diode-side cascode, and the cascode gates sit at VCP. VCP is set by the long pMOS diode md, which carries the current of mc. ``make size`` chooses the number of md units in series from the gm/ID tables, so that the diode's VSG lies 4 kT/q or more above the cascode's at every corner and the mirror devices keep that much across them. It counts less than 3 kT/q across the mirror, a cascode, the tail or the sink as a miss. The mirror unit is long and narrow (W = 1.75 um, L = 8 um), so that its VSG at ff leaves room for both the mirror and the cascode. The amplifier as first built had a mirror unit of W = 3.5 um and L = 4 um. A schematic simulation of that amplifier alone at ff gave a mirror VSG of only 0.16 V, and its diode-side cascode sat in triode with 26 mV across it (Design review, section "Second design review of the error amplifier", F5). The bench of that simulation is not in the repository.
 
+``make size`` looks up each leaf cell in the gm/ID tables of its own finger width (W = 2 um for the pair), because the kit's narrow-width effect moves ID/W with the width. At tt, VGS = 0.45 V, L = 1 um and VDS = 0.3 V, the W = 0.42 um pfet table gives 21 % more ID/W than the W = 2 um one, and the W = 1 um nfet table 17 % less than the W = 2 um one (tables of ``make tables``). At 0.85 times the peak gm/ID of the W = 2 um table at tt, each side of the pair needs 4.76 um, which is three units. The tables were first swept at W = 5 um only, and the pair then took four units. With three units the gate area per side is 24 um2, twice ea_pair_wl, and the offset sigma of one draw of 20 samples rose from 1.93 to 2.28 mV (``make size`` with seed 20261224, run before and after the tables moved to the drawn widths).
+
 The extra gain that the DC PSR needs comes from this cascoded load together with the L = 4 um pair. The pair is not cascoded, because its own gm/gds at L = 4 um (about 120 at tt in the operating point of ``make size``) already sets the first stage's gain once the load is cascoded.
 
-The pull-up is built from W = 0.42 um, L = 1 um units. ``make size`` takes the most units (up to four) that keep the pull-up's VSG at 10 kT/q or more at every corner, and the present sizes have one unit. Its high current density raises its VSG to about 0.3 V at ff in the operating point of ``make size``, which keeps O1 low enough for the mirror and the cascode to stay saturated at ff and 85 C. During the first sizing, a schematic simulation at ff with a 10.5 um pull-up put O1 within 0.1 V of VIN, and the gain fell to about 340. The bench of that simulation is not in the repository.
+The pull-up is built from W = 0.42 um, L = 1 um units. ``make size`` takes the most units (up to four) that keep the pull-up's VSG at 10 kT/q or more at every corner. In the W = 0.42 um tables, one unit at 150 nA gives a VSG of 302 mV at ff, 7 mV under 10 kT/q (309 mV), so ``make size`` prints that rule as missed and takes one unit. The rule is only a first estimate, and the simulated headroom of the mirror and the cascodes, which ``make size`` judges, holds at every corner (see Figures). The high current density of the single unit keeps O1 low enough for the mirror and the cascode to stay saturated at ff and 85 C. During the first sizing, a schematic simulation at ff with a 10.5 um pull-up put O1 within 0.1 V of VIN, and the gain fell to about 340. The bench of that simulation is not in the repository.
 
 The sink gate is the port SINKG. It carries about 0.24 pF of gate capacitance, which is the Cgg/W of the tt gm/ID table at L = 4 um times the sink's gate width. When SINKG sits at the IBIAS node, the sink mirrors the bias diode in the ratio of their counts, which gives the 150 nA of ea_i2 by design. G2 will couple its class-AB drive onto SINKG through a MIM capacitor, and G2 brings the element that holds SINKG at the bias in DC. The benches tie SINKG to IBIAS until then.
 
@@ -119,65 +121,65 @@ These figures come from ``make size`` at the tt, ss and ff corners of ``signoff/
      - ss
      - ff
    * - DC gain
-     - 3274
-     - 3159
-     - 2826
+     - 3254
+     - 3130
+     - 2814
    * - Hand estimate from gm and gds
-     - 3231
-     - 3140
-     - 2637
+     - 3217
+     - 3110
+     - 2626
    * - Gain at 10 Hz
-     - 3271
-     - 3156
-     - 2823
+     - 3258
+     - 3127
+     - 2813
    * - Gain with PG at 0.3 V (1 mA load)
-     - 3169
-     - 3070
-     - 2710
+     - 3204
+     - 3044
+     - 2687
    * - Gain with PG at VIN - 0.1 V (no load)
-     - 172
-     - 235
-     - 124
+     - 168
+     - 223
+     - 122
    * - Unity-gain frequency (MHz)
-     - 1.590
-     - 1.882
-     - 1.374
+     - 1.658
+     - 1.956
+     - 1.425
    * - Swing, lowest PG (V)
-     - 0.085
-     - 0.072
-     - 0.105
+     - 0.082
+     - 0.075
+     - 0.100
    * - Swing, highest PG (V)
-     - 1.102
-     - 1.120
-     - 1.071
+     - 1.097
+     - 1.118
+     - 1.076
    * - First-stage current (nA)
-     - 48.2
-     - 45.5
-     - 49.9
+     - 48.1
+     - 45.4
+     - 49.8
    * - Second-stage current (nA)
      - 160.0
      - 158.6
      - 161.1
    * - VIN current, IBIAS apart (nA)
-     - 219.4
-     - 214.6
-     - 222.7
+     - 219.3
+     - 214.4
+     - 222.5
    * - Systematic input offset (mV)
      - 0.68
-     - 0.86
+     - 0.87
      - 0.65
    * - VSD of the mirror, m7 / m8 (mV)
      - 134 / 136
      - 134 / 135
-     - 125 / 130
+     - 126 / 130
    * - VSD of the cascodes, m5 / m6 (mV)
-     - 300 / 377
+     - 300 / 376
      - 519 / 611
      - 115 / 171
    * - VDS of the tail, mt (mV)
-     - 231
-     - 161
-     - 294
+     - 223
+     - 154
+     - 284
    * - VDS of the sink, ms (mV)
      - 649
      - 649
@@ -187,7 +189,7 @@ These figures come from ``make size`` at the tt, ss and ff corners of ``signoff/
      - 60
      - 93
    * - Input-referred offset sigma, 20 tt_mm samples (mV)
-     - 1.93
+     - 2.28
      - not run
      - not run
 
@@ -212,14 +214,14 @@ These figures come from ``signoff run signoff/ldo.toml``, which ``make signoff``
      - ff
    * - ea_gain (DC gain)
      - 1,000 or more
-     - 3253
-     - 3120
-     - 2853
+     - 3239
+     - 3091
+     - 2843
    * - ea_gain_10hz (gain at 10 Hz, stretch row)
      - 60 dB or more
-     - 70.3 dB
-     - 69.9 dB
-     - 69.1 dB
+     - 70.26 dB
+     - 69.84 dB
+     - 69.10 dB
 
 Limits of this release
 ----------------------

@@ -116,7 +116,7 @@ The placer expands the device groups with ``ea::instances`` and orders them in t
    * - pMOS
      - md, m5 and m6 interleaved, m7 and m8 interleaved, mu
 
-The input pair m1 and m2, the cascodes m5 and m6, and the mirror m7 and m8 are interleaved in an ABBA pattern (ABBAABBA for four units each), so that a gradient along the row shifts both halves of a pair alike. A group that is not named in the order is placed at the end of its row.
+The input pair m1 and m2, the cascodes m5 and m6, and the mirror m7 and m8 are interleaved in an ABBA pattern (ABBAAB for the three units of each side of the present pair), so that a gradient along the row shifts both halves of a pair nearly alike. A group that is not named in the order is placed at the end of its row.
 
 The nMOS list starts in the lower row and the pMOS list in the upper row. While this makes the layout narrower, the last instance of the longer row is moved to the end of the other row, so that the rows fold around the end of the channel. The placer prints how many instances moved, and the Figures section gives the count for the present sizes. The upper row is placed upside down, so that its taps face away from the channel.
 
@@ -166,13 +166,13 @@ These figures come from ``make layout`` with the counts of ``design/ldo/sizes.tc
      - Value
      - Run
    * - Leaf instances
-     - 41
+     - 39
      - ``make layout``
    * - Instances in the lower and upper row
-     - 21 and 20
+     - 21 and 18
      - ``make layout``
    * - Units of ms moved to the upper row
-     - 10
+     - 8
      - ``make layout``
    * - Metal3 tracks of the lower and upper row
      - 10 and 9
@@ -181,22 +181,22 @@ These figures come from ``make layout`` with the counts of ``design/ldo/sizes.tc
      - 6
      - ``make layout``
    * - Size (um)
-     - 49.16 x 27.14
+     - 46.86 x 27.14
      - ``make layout``
    * - Area (um2)
-     - 1,334
+     - 1,272
      - ``make layout``
    * - Channel height (um)
-     - about 12.1
+     - 11.98 (27.14 less the rows of 5.54 and 9.62)
      - ``make layout``
    * - Area (um2)
-     - 1,341
+     - 1,278
      - ``signoff run signoff/ldo.toml`` (LVS)
    * - Wiring capacitance (fF)
-     - 215.4
+     - 205.3
      - ``signoff run signoff/ldo.toml`` (extraction)
 
 Limitations
 -----------
 
-The interleaving is along one row only. There are no dummy devices at the row ends, so the outer units of a pair see a different neighbourhood from the inner ones. The drain lines of the two halves of a pair run to different tracks, so their wiring capacitance differs. The well of every pMOS cell is tied only by its own tap, and the substrate is tied only by the taps of the nMOS cells.
+The interleaving is along one row only. With an odd count on each side, as the three units of the present pair, the ABBA pattern cannot put both sides on one centroid (ABBAAB leaves them a third of a cell pitch apart), so a gradient along the row adds to the offset. There are no dummy devices at the row ends, so the outer units of a pair see a different neighbourhood from the inner ones. The drain lines of the two halves of a pair run to different tracks, so their wiring capacitance differs. The well of every pMOS cell is tied only by its own tap, and the substrate is tied only by the taps of the nMOS cells.

@@ -113,10 +113,11 @@ proc eabench::mismatch {counts targets corner models samples seed} {
     return $text
 }
 
-# Read a swing sweep and return {low high peak slope}: the output range around
-# the input at over which the incremental gain's magnitude stays at or above
-# the limit, the largest magnitude seen, and the gain over the step that holds
-# the input at. The span is empty when the gain at that step is below the limit.
+# Read a swing sweep and return {low high peak slope}. Low and high bound the
+# output range, around the step that holds the input value "at", over which the
+# magnitude of the incremental gain stays at the limit or above. Peak is the
+# largest magnitude seen, and slope the gain over the step that holds "at". The
+# span is empty when the gain at that step is below the limit.
 proc eabench::swing {path limit at} {
     set points [eabench::read_sweep $path]
     set gains {}

@@ -102,7 +102,16 @@ test eabench-2.2 {the hand gain fails on a missing figure} -body {
 source [file join $root design ldo sizes.tcl]
 set counts [dict get $sizes ea]
 set targets [targets::read [file join $root targets ldo.tcl]]
-set corner [lindex [spice::corners [file join $root signoff ldo.limits.toml]] 0]
+set corner ""
+foreach candidate [spice::corners [file join $root signoff ldo.limits.toml]] {
+    if {[dict get $candidate process] eq "tt"} {
+        set corner $candidate
+        break
+    }
+}
+if {$corner eq ""} {
+    error "signoff/ldo.limits.toml holds no tt-process corner"
+}
 set run [file join $work tt]
 netlist::write [file join $run ldo_ea.spice] [netlist::ea $counts]
 set deck [netlist::write [file join $run bench.sp] \
@@ -110,7 +119,7 @@ set deck [netlist::write [file join $run bench.sp] \
 puts "eabench.test: simulating the open-loop bench at tt"
 lassign [spice::run [list $deck]] folder output
 set figures [spice::figures $folder $output]
-lassign [eabench::swing [file join $run swing.txt] 1000 [dict get $figures ea_offset_v]] swing_low swing_high - gain
+lassign [eabench::swing [file join $run swing.txt] [dict get $targets ea_gain] [dict get $figures ea_offset_v]] swing_low swing_high - gain
 
 # Return the input of a sweep where its output passes a level
 proc input_at {path level} {
@@ -128,7 +137,7 @@ proc input_at {path level} {
 test eabench-3.1 {the DC gain at tt agrees with the hand calculation within 30 %} -body {
     set hand [eabench::hand_gain $figures]
     puts [format "eabench.test: simulated %.0f, hand %.0f" $gain $hand]
-    expr {$gain > 1000 && $gain / $hand > 0.77 && $gain / $hand < 1.3}
+    expr {$gain > [dict get $targets ea_gain] && $gain / $hand > 0.77 && $gain / $hand < 1.3}
 } -result 1
 
 test eabench-3.2 {the stage currents add up to the VIN current within 3 %} -body {

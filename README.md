@@ -64,7 +64,7 @@ Set `JOBS` to the number of ngspice runs that may go at once (default 2). Every 
 
 | Step | Command | Reads | Writes |
 |---|---|---|---|
-| Tables | `make tables` | kit models | `build/tables/DEVICE/CORNER_L<L>_vds<VDS>.tbl` |
+| Tables | `make tables` | kit models, `gmid::widths` in `lib/gmid.tcl` | one table per device, corner, width, L and VDS, such as `build/tables/pfet_01v8_lvt/ff_W0.42_L1_vds0.3.tbl` |
 | Size | `make size` | `targets/ldo.tcl`, the tables, the corners of `signoff/ldo.limits.toml`, `signoff/pending` | `design/ldo/sizes.tcl` and `design/ldo/ea_report.txt`, or `build/size/missed/` on a miss, and a run folder for each iteration under `build/size/` |
 | Netlist | `make netlist` | `design/ldo/sizes.tcl`, `targets/ldo.tcl` | `design/ldo/ldo_ea.spice`, and the sign-off bench `design/ldo/bench_ea.sp` |
 | Layout | `make layout` | `design/ldo/sizes.tcl`, the leaf cells of `ea::units` in `cells/` | `build/gds/ldo_ea.gds`, and `build/mag/ldo_ea.mag` for viewing in Magic |
@@ -72,14 +72,21 @@ Set `JOBS` to the number of ngspice runs that may go at once (default 2). Every 
 
 Sign-off reads the GDS, not `build/mag/ldo_ea.mag`. It checks that the committed `design/ldo/sizes.tcl`, `design/ldo/ldo_ea.spice` and `design/ldo/bench_ea.sp` equal the files of the second sizing run in `build/size/`, so a committed view that has fallen behind the tools fails.
 
-The tables sweep nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35, 0.5, 1, 2 and 4 um and |VDS| = 0.1, 0.3 and 0.6 V, over |VGS| from 0 to 1.3 V in 10 mV steps, at tt (27 C), ss (-40 C) and ff (85 C). Each table holds VGS, ID/W, gm/ID, gm/gds, fT and Cgg/W. `lib/gmid.tcl` interpolates in them by gm/ID, ID/W or VGS, and between the L and VDS grid points.
+The tables sweep single-finger nfet_01v8_lvt and pfet_01v8_lvt devices at each finger width that a leaf cell draws, at L = 0.35, 0.5, 1, 2 and 4 um and |VDS| = 0.1, 0.3 and 0.6 V, over |VGS| from 0 to 1.3 V in 10 mV steps, at tt (27 C), ss (-40 C) and ff (85 C). The widths are listed in `gmid::widths` in `lib/gmid.tcl`:
+
+| Device | Widths (um) | Leaf cells |
+|---|---|---|
+| nfet_01v8_lvt | 1, 2 | ea_nbias, ea_nin |
+| pfet_01v8_lvt | 0.42, 1.75, 2 | ea_plong and ea_pup, ea_pmir, ea_pcas |
+
+Each table holds VGS, ID/W, gm/ID, gm/gds, fT and Cgg/W. `lib/gmid.tcl` interpolates in them by gm/ID, ID/W or VGS, and between the L and VDS grid points, and `make size` looks up each leaf cell in the tables of its own width. Widths are not interpolated, because the kit's narrow-width effect moves ID/W with the width. At tt, VGS = 0.45 V, L = 1 um and VDS = 0.3 V, the 0.42 um pfet table gives 21 % more ID/W than the 2 um one (tables of `make tables`). A lookup at a width without tables fails with `GMID GRID`. When you add a leaf cell with a new finger width, such as a pass-device finger, add the width to `gmid::widths` and run `make tables`, which sweeps it with no other change.
 
 Every table header carries a line `# sweep START STOP STEP ROWS`, and the reader holds the rows to it, so a table that is cut short, has a row missing or ends in the middle of a line fails with the file and line. A missing table fails the same way. You delete a damaged table and run `make tables`, which reruns only the sweeps whose tables are missing or older than `scripts/tables.tcl`. A lookup raises one of these error codes:
 
 | Error code | Cause |
 |---|---|
 | `GMID RANGE` | the value lies outside the span of an intact table |
-| `GMID GRID` | L or VDS lies outside the grid |
+| `GMID GRID` | L or VDS lies outside the grid, or the width has no tables |
 | `GMID TABLE` | a table is missing, empty, cut short or garbled (the message names the file, and the line where the fault lies) |
 | `GMID ARGUMENT` | an unknown device, corner, column or option, or a value that is not a number |
 
