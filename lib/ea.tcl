@@ -8,12 +8,12 @@ namespace eval ea {
         ea_pmir  {device sky130_fd_pr__pfet_01v8_lvt w 1.75 l 8}
         ea_pcas  {device sky130_fd_pr__pfet_01v8_lvt w 2    l 1}
         ea_plong {device sky130_fd_pr__pfet_01v8_lvt w 0.42 l 4}
-        ea_pup   {device sky130_fd_pr__pfet_01v8_lvt w 0.42 l 1}
+        ea_pup   {device sky130_fd_pr__pfet_01v8_lvt w 2    l 1}
     }
     variable pins {D G S B}
 
     # Ports of ldo_ea, in the schematic's order
-    variable ports {VIN VSS IBIAS VREF VFB PG SINKG}
+    variable ports {VIN VSS IBIAS VREF VFB PG SINKG O1}
 
     # Device groups: count key in sizes, leaf cell, and the nets of D G S B.
     # A group with "series" stacks its units drain to source from S to D.

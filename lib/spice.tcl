@@ -69,23 +69,54 @@ proc spice::check_corner {path number corner} {
     return $corner
 }
 
-# Return the model lines of a corner, from its _mm section for mismatch.
-# A block with passives fails, because the res and cap corners are not set up yet.
+# Return the model lines of a corner, from its _mm section for mismatch. A
+# block with passives gets the corner's res and cap models, written out as the
+# kit's own sections are, because the kit has no section for ss with res high.
 proc spice::models {corner {mismatch 0} {passives 0}} {
-    if {$passives && ([dict exists $corner res] || [dict exists $corner cap])} {
-        error "corner [dict get $corner name]: res and cap corners are not set up for blocks with passives"
-    }
     set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
-    set library [file join $root $pdk libs.tech combined sky130.lib.spice]
+    set combined [file join $root $pdk libs.tech combined]
+    set library [file join $combined sky130.lib.spice]
     if {![file readable $library]} {
         error "kit model library $library is missing"
     }
-    set section [dict get $corner process]
-    if {$mismatch} {
-        append section _mm
+    set process [dict get $corner process]
+    if {!$passives} {
+        set section $process
+        if {$mismatch} {
+            append section _mm
+        }
+        return ".lib $library $section\n.temp [dict get $corner temp]\n"
     }
-    set text ".lib $library $section\n.temp [dict get $corner temp]\n"
+
+    # res and cap corners: high, low or typical
+    set levels {}
+    foreach kind {res cap} {
+        set level [expr {[dict exists $corner $kind] ? [dict get $corner $kind] : "typical"}]
+        if {$level ni {high low typical}} {
+            error "corner [dict get $corner name]: $kind '$level' is none of high, low and typical"
+        }
+        lappend levels $level
+    }
+    lassign $levels res cap
+    set text ".param MC_MM_SWITCH=[expr {$mismatch ? 1 : 0}]\n.param MC_PR_SWITCH=0\n"
+    append text ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
+    set files [list continuous/parameters_fet_$process.spice \
+        continuous/parameters_res_[string map {typical nom} $res].spice \
+        continuous/parameters_cap_[string map {typical nom} $cap].spice]
+    foreach part {global fet bjt diodes resistors capacitors} {
+        lappend files continuous/models_$part.spice
+    }
+    lappend files corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/res_${res}__cap_$cap.spice rescap/res_${res}__cap_${cap}__lin.spice
+    foreach file $files {
+        set path [file join $combined $file]
+        if {![file readable $path]} {
+            error "kit model file $path is missing"
+        }
+        append text ".include $path\n"
+    }
+    append text ".temp [dict get $corner temp]\n"
     return $text
 }
 
@@ -172,9 +203,11 @@ proc spice::figures {folder output} {
     }
 
     # Cut the stepping warnings of an operating point that falls back to gmin or
-    # source stepping, because ngspice prints them before it converges. A failed
-    # fallback still ends in an error or an aborted simulation.
-    set fallback {(dynamic |true |spice3 |last )?gmin step(ping)? failed|source stepping failed}
+    # source stepping, because ngspice prints them before it converges. The
+    # first Newton step from zero can be singular as well, and ngspice then
+    # starts gmin stepping. A failed fallback still ends in an error or an
+    # aborted simulation.
+    set fallback {(dynamic |true |spice3 |last )?gmin step(ping)? failed|source stepping failed|^warning: singular matrix:\s+check nodes? \S+( and \S+)?\s*$}
 
     set figures [dict create]
     foreach line [split $output \n] {
