@@ -28,7 +28,7 @@ netlist:
 
 # Size again into build/ so that sign-off can compare with the committed views
 check-size: tables
-	tclsh scripts/size.tcl -tables $(TABLES_DIR) -sizes build/size/sizes.tcl -report build/size/ea_report.txt
+	tclsh scripts/size.tcl -tables $(TABLES_DIR) -sizes build/size/sizes.tcl -report build/size/ea_report.txt -ldo_report build/size/ldo_report.txt
 	tclsh scripts/netlist.tcl -sizes build/size/sizes.tcl -out build/size
 
 signoff: netlist layout check-size

@@ -48,7 +48,8 @@ proc eabench::open_loop {counts targets corner models} {
     append text "vin vin 0 $vin\nvbias vbias 0 $vin\nvref vref 0 $vref\n"
     append text "ibias vbias ibias [dict get $targets ibias]\n"
     # tie the sink gate to the bias diode, because its own bias element comes with G2
-    append text "x1 vin 0 ibias vref vfb pg ibias ldo_ea\n"
+    append text "x1 vin 0 ibias vref vfb pg ibias o1 ldo_ea\n"
+    append text "co1 o1 vin [dict get $targets co1]\n"
     append text "cgate pg 0 [dict get $targets ea_cgate]\n"
 
     # hold the pass gate at mid-supply through a servo far below 1 Hz
@@ -71,7 +72,8 @@ proc eabench::open_loop {counts targets corner models} {
     }
     append text "print ea_offset_v ea_pg_v ea_ivin_a ea_ibias_a ea_i1_a ea_ivcp_a ea_i2_a\n"
     append text "print ea_gm_in ea_gds_in ea_gm_cas ea_gds_cas ea_gds_mir ea_gm_up ea_gds_up ea_gds_sink\n"
-    foreach node {o1 d1 tail vcp x1 x2} {
+    append text "let ea_v_o1 = v(o1)\n"
+    foreach node {d1 tail vcp x1 x2} {
         append text "let ea_v_$node = v(x1.$node)\n"
     }
     append text "print ea_v_o1 ea_v_d1 ea_v_tail ea_v_vcp ea_v_x1 ea_v_x2\n"
@@ -101,7 +103,8 @@ proc eabench::mismatch {counts targets corner models samples seed} {
     append text "vin vin 0 $vin\nvbias vbias 0 $vin\nvref vref 0 $vref\n"
     for {set index 1} {$index <= $samples} {incr index} {
         append text "ibias$index vbias ibias$index [dict get $targets ibias]\n"
-        append text "x$index vin 0 ibias$index vref vfb$index pg$index ibias$index ldo_ea\n"
+        append text "x$index vin 0 ibias$index vref vfb$index pg$index ibias$index o1_$index ldo_ea\n"
+        append text "co1_$index o1_$index vin [dict get $targets co1]\n"
         append text "cgate$index pg$index 0 [dict get $targets ea_cgate]\n"
         append text "eservo$index vfb$index 0 vol='$vref + (($target) - v(pg$index))'\n"
     }
@@ -185,8 +188,9 @@ proc eabench::signoff_deck {targets} {
     append text ".param servo=1\n"
     append text "vin vin 0 {vdd}\nvbias vbias 0 {vdd}\nvref vref 0 $vref\n"
     append text "ibias vbias ibias [dict get $targets ibias]\n"
-    append text "* the sink gate sits on the bias diode until G2 brings its own bias element\n"
-    append text "x1 vin 0 ibias vref vfb pg ibias ldo_ea\n"
+    append text "* the sink gate sits on the bias diode; in the LDO the sink drive sets it\n"
+    append text "x1 vin 0 ibias vref vfb pg ibias o1 ldo_ea\n"
+    append text "co1 o1 vin [dict get $targets co1]\n"
     append text "cgate pg 0 [dict get $targets ea_cgate]\n"
     append text "eservo target 0 vol='$vref + servo*(vdd/2 - v(pg))'\n"
     append text "rservo target vfbdc 1g\ncservo vfbdc 0 1\n"

@@ -11,7 +11,7 @@ namespace eval gmid {
     # own. Add the width of a new leaf cell here and run make tables.
     variable widths {
         nfet_01v8_lvt {1 2}
-        pfet_01v8_lvt {0.42 1.75 2}
+        pfet_01v8_lvt {0.42 1.75 2 4 7.5 8}
     }
     variable lengths {0.35 0.5 1 2 4}
     variable drains {0.1 0.3 0.6}

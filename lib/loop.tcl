@@ -145,15 +145,14 @@ proc loop::crossings {points} {
     set pm [tcl::mathfunc::min {*}[lmap crossing $unity {dict get $crossing margin_deg}]]
     set ugf [dict get [lindex $unity end] freq]
 
-    # Take the gain margin over every -180 degree crossing, or else bound it
-    # from below by the points above the highest unity crossing
+    # Take the gain margin over every -180 degree crossing. Without one, -|T| at
+    # the top of the sweep bounds it from below, because the phase can reach
+    # -180 degrees only above the sweep, where the gain has fallen further.
     if {[llength $inversion] > 0} {
         set gm [tcl::mathfunc::min {*}[lmap crossing $inversion {dict get $crossing margin_db}]]
         set bound 0
     } else {
-        set gm [tcl::mathfunc::min {*}[lmap sample [lrange $samples $last_unity end] {
-            expr {-[lindex $sample 1]}
-        }]]
+        set gm [expr {-[lindex $samples end 1]}]
         set bound 1
     }
 

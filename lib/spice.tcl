@@ -209,6 +209,11 @@ proc spice::figures {folder output} {
     # aborted simulation.
     set fallback {(dynamic |true |spice3 |last )?gmin step(ping)? failed|source stepping failed|^warning: singular matrix:\s+check nodes? \S+( and \S+)?\s*$}
 
+    # A Newton step can also throw a res_xhigh_po body out of the range of its
+    # voltage coefficient; ngspice rejects the step and goes on. The LDO benches
+    # check every node of the operating point that they take a figure from.
+    append fallback {|^error: \S+, 2 out of range for \^\s*$}
+
     set figures [dict create]
     foreach line [split $output \n] {
         set rest [regsub -all -nocase $fallback $line ""]

@@ -16,6 +16,24 @@ namespace eval targets {
         ea_gain      {V/V  10     1e6}
         ea_pair_wl   {um2  0.1    1000}
         ea_mirror_wl {um2  0.1    1000}
+        vin_max      {V    0.5    5}
+        iq_ff_max    {A    1e-7   1e-3}
+        divider_i    {A    1e-8   1e-4}
+        bias_local   {A    1e-9   1e-5}
+        g1_i         {A    1e-9   1e-4}
+        g2_tail      {A    1e-9   1e-4}
+        g2_out       {A    1e-9   1e-3}
+        sink_floor   {A    1e-9   1e-5}
+        sink_standing {A   1e-9   1e-4}
+        g1_level     {V    0.05   1}
+        g2_level     {V    0.05   1}
+        pg_min       {V    0.05   1}
+        cpass1       {F    1e-14  1e-10}
+        cpass2       {F    1e-14  1e-10}
+        cg2a         {F    1e-14  1e-10}
+        chf          {F    1e-14  1e-10}
+        cbypass      {F    1e-14  1e-10}
+        co1          {F    1e-14  1e-10}
     }
 }
 

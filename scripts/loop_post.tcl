@@ -20,6 +20,14 @@ if {[llength $argv] == 1} {
     quit "SIGNOFF_DIR is not set and no loop file is given"
 }
 
+# Check the operating point of a sign-off run before taking a figure from it
+set op [file join [file dirname $path] op.txt]
+if {[llength $argv] == 0} {
+    if {[catch {exec [info nameofexecutable] [file join $root scripts op_post.tcl] $op} message]} {
+        quit $message
+    }
+}
+
 if {[catch {loop::crossings [loop::read $path]} result]} {
     quit $result
 }

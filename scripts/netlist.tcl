@@ -1,7 +1,7 @@
 # LDO netlist step
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {targets netlist eabench} {
+foreach library {targets netlist eabench ldo ldobench} {
     source [file join $root lib $library.tcl]
 }
 
@@ -61,6 +61,16 @@ proc netlist_step::main {arguments} {
     set path [netlist::write [file join [dict get $options out] bench_ea.sp] \
         [eabench::signoff_deck $targets]]
     puts "netlist: wrote $path"
+
+    # the LDO around the amplifier and its sign-off decks
+    if {![dict exists $sizes ldo]} {
+        error "[dict get $options sizes] holds no ldo counts; run make size"
+    }
+    foreach {name text} [list ldo.spice [ldo::netlist [dict get $sizes ldo]] \
+            bench_op.sp [ldobench::signoff_op $targets] bench_loop.sp [ldobench::signoff_loop $targets]] {
+        set path [netlist::write [file join [dict get $options out] $name] $text]
+        puts "netlist: wrote $path"
+    }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "netlist.tcl"} {

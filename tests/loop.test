@@ -135,15 +135,15 @@ test loop-2.4 {a three-pole loop at 9.70 dB reads within 0.2 dB at 7 MHz} -body 
         [llength [dict get $result inversion]] [each $result inversion freq %.3g]
 } -result {{gm ok} 0 1 7e+06}
 
-# Without a -180 deg crossing the bound is -|T| at the first point above fu,
-# grid point 245 at 10^6.125 = 1.33352 MHz, in pm_45_5.txt
-#   f/f1 = 1025.79, f/f2 = 1.33352 * 0.985/1.3 = 1.01040
-#   |T| = 1403.65 / (1025.79 * sqrt(1 + 1.01040^2)) = 1403.65 / (1025.79 * 1.42159) = 0.96256
-#   gm_db = -20*log10(0.96256) = 0.331 dB
-test loop-2.5 {a loop without a -180 deg crossing gives a bound from the points above fu} -body {
+# Without a -180 deg crossing the bound is -|T| at the top of the sweep,
+# 10 GHz in pm_45_5.txt, with f1 = 1.3 kHz and f2 = 1.3 MHz/0.985 = 1.31980 MHz
+#   |T| = 1403.65 / sqrt((1 + (1e10/1300)^2) * (1 + (1e10/1.3198e6)^2))
+#       = 1403.65 / (7.69231e6 * 7576.91) = 2.40829e-8
+#   gm_db = -20*log10(2.40829e-8) = 152.366 dB
+test loop-2.5 {a loop without a -180 deg crossing gives a bound from the top of the sweep} -body {
     set result [case pm_45_5.txt]
     list [llength [dict get $result inversion]] [dict get $result gm_bound] \
-        [near gm [dict get $result gm_db] 0.331 0.001]
+        [near gm [dict get $result gm_db] 152.366 0.01]
 } -result {0 1 {gm ok}}
 
 # worst of several crossings
@@ -280,7 +280,7 @@ test loop-5.2 {the post step reads loop.txt in SIGNOFF_DIR} -setup {
     list $status [lrange [split $output \n] 0 1] $errors
 } -cleanup {
     unset env(SIGNOFF_DIR)
-} -result {0 {{pm_deg = 45.494} {gm_db = 0.331436}} {}}
+} -result {0 {{pm_deg = 45.494} {gm_db = 152.366}} {}}
 
 test loop-5.3 {the post step fails on a missing file} -body {
     post [file join $cases nothing.txt]
