@@ -508,23 +508,26 @@ proc ldosize::stage_currents {figures sizes} {
     return $result
 }
 
-# Run the mismatch samples: loop and op at the mismatch loads, and the step.
-# Cases are {corner vin}; return a list of {case sample figures}.
-proc ldosize::mismatch {folder sizes targets cases samples seed} {
+# Run the mismatch samples: loop and op at the mismatch loads, then the step,
+# in one deck a sample. Cases are {corner vin}, and the reference holds the
+# nominal op figures of each case by corner name, for a point solved again.
+# Return a list of {case sample figures}.
+proc ldosize::mismatch {folder sizes targets cases samples seed reference} {
     variable mismatch_loads
     variable step_start
     variable step_release
     set decks {}
+    set headers [dict create]
     foreach item $cases {
         lassign $item corner vin
         for {set sample 1} {$sample <= $samples} {incr sample} {
             set header [ldosize::header $corner 1 [expr {$seed + $sample}]]
             set run [file join $folder [ldosize::run_name mm $corner $vin $sample]]
-            set text [ldobench::loop $targets $header $vin $mismatch_loads]
-            set text [string map [list "ac dec 40 1 10g\n" "[ldobench::sink_sum $sizes _1]ac dec 40 1 10g\n"] $text]
+            dict set headers $run $header
+            set text [ldobench::loop $targets $header $vin $mismatch_loads "" "" 20 {1}]
+            set text [ldobench::before_first_ac $text [ldobench::sink_sum $sizes _1]]
+            set text [ldobench::add_step $text $targets $step_start [expr {$step_release - $step_start}]]
             lappend decks [ldosize::deck $run loop.sp $sizes $text]
-            lappend decks [ldosize::deck [file join $run step] step.sp $sizes \
-                [ldobench::step $targets $header $vin $step_start [expr {$step_release - $step_start}]]]
         }
     }
     set outputs [dict create]
@@ -536,27 +539,47 @@ proc ldosize::mismatch {folder sizes targets cases samples seed} {
     set nominal [expr {1e6 * [dict get $targets iq_max]}]
     foreach item $cases {
         lassign $item corner vin
+        set name [dict get $corner name]
         for {set sample 1} {$sample <= $samples} {incr sample} {
             set run [file join $folder [ldosize::run_name mm $corner $vin $sample]]
             set figures [dict get $outputs $run]
             set index 0
+            set redone {}
             foreach load $mismatch_loads {
                 incr index
                 set problems [opcheck::problems $figures $vin [expr {$nominal + 1e6 * $load}] _$index]
-                if {[llength $problems] > 0} {
-                    error "$run: false operating point at [format %g $load] A under mismatch ([join $problems {; }]), so the run is void"
+                if {[llength $problems] == 0} {
+                    continue
                 }
+
+                # solve again from the nominal ramp's point, with the same sample
+                puts "size: [file tail $run]: false operating point at [format %g $load] A ([lindex $problems 0]); solving again from a slow ramp"
+                set again [file join $folder [file tail $run]_again$index]
+                set text [ldobench::loop $targets [dict get $headers $run] $vin [list $load] "" \
+                    [ldosize::nodeset [dict get $reference $name] _1] 20 [expr {$index == 1 ? {1} : {}}]]
+                set text [ldobench::before_first_ac $text [ldobench::sink_sum $sizes _1]]
+                lassign [spice::run [list [ldosize::deck $again loop.sp $sizes $text]]] path output
+                set fresh [spice::figures $path $output]
+                set problems [opcheck::problems $fresh $vin [expr {$nominal + 1e6 * $load}] _1]
+                if {[llength $problems] > 0} {
+                    error "$path: the operating point at [format %g $load] A is still false after a slow ramp ([join $problems {; }]), so the run is void"
+                }
+                file copy -force [file join $path loop_1.txt] [file join $run loop_$index.txt]
+                dict for {key value} $fresh {
+                    if {[regsub {_1$} $key _$index key]} {
+                        dict set figures $key $value
+                    }
+                }
+                lappend redone $load
             }
-            set rows [ldomeasure::read [file join $run step step.txt] 3]
+            set rows [ldomeasure::read [file join $run step.txt] 3]
             lassign [ldomeasure::step $rows $step_start $step_release] under over
             set entry [dict create vout [dict get $figures vout_v_1] iq [dict get $figures supply_ua_1] \
                 sink [dict get $figures sink_ua_1] undershoot [expr {1e3 * $under}]]
-            set index 0
-            foreach load $mismatch_loads {
-                incr index
+            foreach index {2 3} {
                 dict set entry pm_$index [dict get [ldosize::margins $run $index] pm]
             }
-            lappend result [list [dict get $corner name] $vin $sample $entry]
+            lappend result [list $name $vin $sample $entry $redone]
         }
     }
     return $result
@@ -639,7 +662,7 @@ proc ldosize::judge_mismatch {samples targets limits} {
     set spread [dict create]
     set misses {}
     foreach item $samples {
-        lassign $item corner vin sample entry
+        lassign $item corner vin sample entry redone
         set case "$corner [format %.2f $vin]"
         dict for {key value} $entry {
             if {![dict exists $spread $case $key]} {

@@ -714,8 +714,13 @@ proc size::main {arguments} {
         }
     }
     puts "size: ldo mismatch, [dict get $options ldo_samples] samples in each of [llength $cases] cases"
+    set reference [dict create]
+    foreach item $cases {
+        lassign $item corner vin
+        dict set reference [dict get $corner name] [dict get $ldo_results [ldosize::run_name op $corner $vin]]
+    }
     set samples [ldosize::mismatch [file join [dict get $options work] mismatch] $sizes $targets $cases \
-        [dict get $options ldo_samples] [dict get $options seed]]
+        [dict get $options ldo_samples] [dict get $options seed] $reference]
     lassign [ldosize::judge_mismatch $samples $targets $limits] spread mm_misses
     ldosize::print_mismatch $spread
     lassign [size::classify_ldo [concat $ldo_misses $mm_misses] $targets $rows [dict get $options pending]] ldo_notes ldo_open
