@@ -382,7 +382,8 @@ proc level_bench {counts targets corner levels} {
     foreach level $levels {
         incr index
         append text "ibias$index vbias ibias$index [dict get $targets ibias]\n"
-        append text "x$index vin 0 ibias$index vref vfb$index pg$index ibias$index ldo_ea\n"
+        append text "x$index vin 0 ibias$index vref vfb$index pg$index ibias$index o1_$index ldo_ea\n"
+        append text "co1_$index o1_$index vin [dict get $targets co1]\n"
         append text "cgate$index pg$index 0 [dict get $targets ea_cgate]\n"
         # a servo gain of 100 holds PG within about 10 uV of its level in spite of the offset
         append text "eservo$index target$index 0 vol='$vref + 100*($level - v(pg$index))'\n"

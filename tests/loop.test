@@ -274,6 +274,7 @@ crossing_180_2_db = 15" ""]
 test loop-5.2 {the post step reads loop.txt in SIGNOFF_DIR} -setup {
     file mkdir $work/signoff
     file copy -force [file join $cases pm_45_5.txt] $work/signoff/loop.txt
+    file copy -force [file join $root tests cases opcheck good_op.txt] $work/signoff/op.txt
     set env(SIGNOFF_DIR) $work/signoff
 } -body {
     lassign [post] status output errors
@@ -308,6 +309,29 @@ test loop-5.6 {the post step fails on a sweep without a unity crossing} -setup {
 } -body {
     post $work/flat.txt
 } -result {1 {} {loop_post: loop gain never crosses 1 between 1.0 and 10.0 Hz, so there is no phase margin}}
+
+test loop-5.7 {the post step fails on a false operating point beside loop.txt} -setup {
+    file delete -force $work/false
+    file mkdir $work/false
+    file copy [file join $cases pm_45_5.txt] $work/false/loop.txt
+    file copy [file join $root tests cases opcheck false_op.txt] $work/false/op.txt
+    set env(SIGNOFF_DIR) $work/false
+} -body {
+    post
+} -cleanup {
+    unset env(SIGNOFF_DIR)
+} -match glob -result {1 {} {loop_post: op_post: */false/op.txt: false operating point: *g1o at *}}
+
+test loop-5.8 {the post step fails when no op.txt lies beside loop.txt} -setup {
+    file delete -force $work/alone
+    file mkdir $work/alone
+    file copy [file join $cases pm_45_5.txt] $work/alone/loop.txt
+    set env(SIGNOFF_DIR) $work/alone
+} -body {
+    post
+} -cleanup {
+    unset env(SIGNOFF_DIR)
+} -match glob -result {1 {} {loop_post: op_post: */alone/op.txt: operating-point file is missing or unreadable}}
 
 # ngspice probe of a two-pole circuit
 #

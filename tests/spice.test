@@ -45,10 +45,22 @@ test spice-2.1 {the mismatch models take the _mm section} -body {
     regexp {sky130.lib.spice tt_mm\n\.temp 27\n} [spice::models $corner 1]
 } -result 1
 
-test spice-2.2 {a block with passives refuses a corner with res and cap} -body {
-    set corner [lindex [spice::corners [file join $cases good.toml]] 1]
-    spice::models $corner 0 1
-} -returnCodes error -match glob -result "corner ss: res and cap corners are not set up*"
+# Return the kit files that a model text includes, relative to the combined folder
+proc included {text} {
+    lmap {-> path} [regexp -all -line -inline {^\.include \S+/libs\.tech/combined/(\S+)$} $text] {set path}
+}
+
+test spice-2.2 {ss with res and cap high takes the kit's high res and cap files, and mismatch sets its switch} -body {
+    set corner [lindex [spice::corners [file join $root signoff ldo.limits.toml]] 1]
+    set text [spice::models $corner 1 1]
+    set files [included $text]
+    list [dict get $corner name] [dict get $corner res] [dict get $corner cap] \
+        [lmap file {continuous/parameters_fet_ss.spice continuous/parameters_res_high.spice
+            continuous/parameters_cap_high.spice corners/ss.spice rescap/res_high__cap_high.spice
+            rescap/res_high__cap_high__lin.spice} {expr {$file in $files}}] \
+        [regexp -all -line {^\.param MC_MM_SWITCH=1$} $text] [regexp -all -line {^\.param MC_MM_SWITCH=0$} [spice::models $corner 0 1]] \
+        [regexp -line {^\.temp -40$} $text] [regexp {nom|typical} $text]
+} -result {ss high high {1 1 1 1 1 1} 1 1 1 0}
 
 test spice-2.3 {a kit that is not there fails} -setup {
     set saved [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
@@ -62,6 +74,30 @@ test spice-2.3 {a kit that is not there fails} -setup {
         set env(PDK) $saved
     }
 }
+
+test spice-2.4 {a res corner that is none of high, low and typical fails} -body {
+    spice::models {name ss process ss temp -40 res nokit cap high} 0 1
+} -returnCodes error -result "corner ss: res 'nokit' is none of high, low and typical"
+
+# The kit's own tt section lists the files that a block with passives must take at tt
+test spice-2.5 {tt with passives includes the files of the kit's tt section, in its order} -body {
+    set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+    set channel [open [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]]
+    set library [read $channel]
+    close $channel
+    regexp {\n\.lib tt\n(.*?)\n\.endl tt} $library -> section
+    set kit [lmap {-> path} [regexp -all -line -inline {^\.include (\S+)$} $section] {set path}]
+    set text [spice::models {name tt process tt temp 27} 0 1]
+    set params [regexp -all -line -inline {^\.param \S+$} $section]
+    list [llength $kit] [expr {[included $text] eq $kit}] \
+        [llength $params] [expr {[regexp -all -line -inline {^\.param \S+$} $text] eq $params}]
+} -result {13 1 5 1}
+
+test spice-2.6 {res high with a typical cap fails, because the kit has no file for it} -body {
+    set corner [lindex [spice::corners [file join $cases good.toml]] 1]
+    spice::models $corner 0 1
+} -returnCodes error -match glob -result "kit model file */rescap/res_high__cap_typical.spice is missing"
 
 test spice-3.1 {an error line in the output fails the figures} -body {
     spice::figures run "gain = 3\nError: unknown subckt: ldo_ea\n"
@@ -176,6 +212,34 @@ test spice-4.19 {a singular matrix fails although the operating point converges 
 test spice-4.20 {a doAnalyses message behind a partial line fails} -body {
     spice::figures run "ea_gain1doAnalyses: no such parameter on this device or parameter is missing\n0_db = 6.48e+01\n"
 } -returnCodes error -result "run: ngspice: ea_gain1doAnalyses: no such parameter on this device or parameter is missing"
+
+# Warnings that the LDO benches pass: a singular first Newton step and a
+# res_xhigh_po step out of its voltage-coefficient range
+test spice-4.21 {a singular matrix warning on one node or two passes} -body {
+    spice::figures run "Warning: singular matrix:  check node xdut.g1o\n\nNote: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes xdut.r1_3 and xdut.vfb\nnode_pg = 1.0e+00\n"
+} -result {node_pg 1.0e+00}
+
+test spice-4.22 {a square out of range in a resistor's voltage coefficient passes} -body {
+    spice::figures run "Error: -3.41e+02, 2 out of range for ^\nError: 1e+300, 2 out of range for ^\nnode_pg = 1.0e+00\n"
+} -result {node_pg 1.0e+00}
+
+test spice-4.23 {other range errors still fail} -body {
+    lmap line {"Error: -3.41e+02, 3 out of range for ^" "Error: -3.41e+02, 2 out of range for /"
+            "Error: -3.41e+02 out of range for log" "Error: argument out of range for math function"
+            "Error: -3.41e+02, 2 out of range for ^ in xdut"} {
+        catch {spice::figures run "$line\nnode_pg = 1.0e+00\n"} message
+        set message
+    }
+} -result {{run: ngspice: Error: -3.41e+02, 3 out of range for ^} {run: ngspice: Error: -3.41e+02, 2 out of range for /} {run: ngspice: Error: -3.41e+02 out of range for log} {run: ngspice: Error: argument out of range for math function} {run: ngspice: Error: -3.41e+02, 2 out of range for ^ in xdut}}
+
+test spice-4.24 {other singular matrix lines, and errors after a passed warning, still fail} -body {
+    lmap text {"Warning: singular matrix:  check node c d\n" "singular matrix detected at row 3 and column 3.\n"
+            "Error: singular matrix\n" "Warning: singular matrix:  check node c\nError: Transient op failed, timestep too small\n"
+            "Warning: singular matrix:  check node c\nop simulation(s) aborted\n"} {
+        catch {spice::figures run $text} message
+        set message
+    }
+} -result {{run: ngspice: Warning: singular matrix:  check node c d} {run: ngspice: singular matrix detected at row 3 and column 3.} {run: ngspice: Error: singular matrix} {run: ngspice: Error: Transient op failed, timestep too small} {run: ngspice: op simulation(s) aborted}}
 
 test spice-5.1 {a figure of inf fails with its name and line} -body {
     spice::figures not_number [capture not_number]

@@ -1,3 +1,3 @@
 # sizes fixture for the netlist step, written for the tests
-set sized_for {vin 1.3 vout 1.2 vref 0.6 ibias 20e-9 iload_max 1e-3 cl 10e-12 iq_max 25e-6 ea_i1 50e-9 ea_i2 150e-9 ea_cgate 1.5e-12 ea_gain 1000 ea_pair_wl 12 ea_mirror_wl 25}
-set sizes {ea {n_bias 2 n_vcp 2 n_res 1 n_tail 5 n_sink 15 n_in 4 n_mir 2 n_cas 2 n_vcpd 1 n_up 1}}
+set sized_for {vin 1.3 vout 1.2 vref 0.6 ibias 20e-9 iload_max 1e-3 cl 10e-12 iq_max 25e-6 ea_i1 50e-9 ea_i2 150e-9 ea_cgate 1.5e-12 ea_gain 1000 ea_pair_wl 12 ea_mirror_wl 25 vin_max 1.5 iq_ff_max 20e-6 divider_i 0.6e-6 bias_local 320e-9 g1_i 0.8e-6 g2_tail 1.2e-6 g2_out 7.5e-6 sink_floor 0.16e-6 sink_standing 1e-6 g1_level 0.2 g2_level 0.45 pg_min 0.3 cpass1 1e-12 cpass2 5e-12 cg2a 0.6e-12 chf 1e-12 cbypass 1.6e-12 co1 0.2e-12}
+set sizes {ea {n_bias 2 n_vcp 2 n_res 1 n_tail 5 n_sink 15 n_in 4 n_mir 2 n_cas 2 n_vcpd 1 n_up 1} ldo {n_nref 8 n_pbd 4 n_nbd 4 n_pbc 4 n_ncd 1 n_sdd 4 n_sdm 2 n_skd 1 n_skx 6 n_pass 18 n_r2 38 n_r1 38 n_cr1 8 n_cp1 5 n_cp2 25 n_cg2a 3 n_chf 5 n_co1 1 n_cl 49 n_cnc 0 n_pbo 16 n_g2t 15 n_g1i 10 n_skf 2 n_g2in 2 n_g2d 5 n_g2o 63 n_g1d 7 n_g1o 7 n_g2c 30 n_rg2b 2 n_rg1b 9 n_rg1i 4 n_sdo 2}}
