@@ -24,11 +24,16 @@ proc ldomeasure::read {path vectors} {
             error "$path:$number: expected [expr {2 * $vectors}] columns, found [llength $words]"
         }
         foreach word $words {
-            if {![string is double -strict $word] || $word != $word} {
-                error "$path:$number: '$word' is not a number"
+            if {![string is double -strict $word] || $word != $word || abs($word) > 1.7976931348623157e308} {
+                error "$path:$number: '$word' is not a finite number"
             }
         }
         set time [lindex $words 0]
+        for {set index 1} {$index < $vectors} {incr index} {
+            if {[lindex $words [expr {2 * $index}]] != $time} {
+                error "$path:$number: the time columns differ ($time and [lindex $words [expr {2 * $index}]])"
+            }
+        }
         if {$previous ne "" && $time < $previous} {
             error "$path:$number: time falls from $previous to $time"
         }
@@ -87,6 +92,9 @@ proc ldomeasure::after_droop {rows start drop delay} {
             set crossed $time
         }
         if {$crossed ne "" && $time >= $crossed + $delay} {
+            if {[llength $row] < 3} {
+                error "the waveform holds no second column"
+            }
             return [lindex $row 2]
         }
     }

@@ -82,11 +82,14 @@ proc ldosize::first {targets ea_counts corners} {
     variable g1_bias_resistance
     set counts $fixed
     set typical [dict get [size::typical $corners] process]
-    set slow ss
+    set slow ""
     foreach corner $corners {
         if {[dict get $corner process] eq "ss"} {
             set slow ss
         }
+    }
+    if {$slow eq ""} {
+        error "corners hold no ss-process corner for the pass-device rule"
     }
     set resistance [ldosize::unit_resistance]
     set capacitance [ldosize::unit_capacitance]

@@ -22,7 +22,7 @@ proc opcheck::problems {figures vin nominal_ua {suffix ""}} {
             continue
         }
         incr nodes
-        if {![string is double -strict $value]} {
+        if {![opcheck::finite $value]} {
             lappend problems "$node reads '$value'"
         } elseif {$value < -$margin || $value > $vin + $margin} {
             lappend problems [format "%s at %.4g V, outside %.1f to %.2f V" $node $value -$margin [expr {$vin + $margin}]]
@@ -34,7 +34,7 @@ proc opcheck::problems {figures vin nominal_ua {suffix ""}} {
     set key supply_ua$suffix
     if {![dict exists $figures $key]} {
         lappend problems "no supply current was printed"
-    } elseif {![string is double -strict [dict get $figures $key]]} {
+    } elseif {![opcheck::finite [dict get $figures $key]]} {
         lappend problems "supply current reads '[dict get $figures $key]'"
     } elseif {abs([dict get $figures $key]) > $supply_factor * $nominal_ua} {
         lappend problems [format "supply current %.4g uA, above %.3g times its nominal %.4g uA" \
@@ -67,4 +67,10 @@ proc opcheck::read {path} {
         error "$path: operating-point file is empty"
     }
     return $figures
+}
+
+# Return 1 for a finite number, 0 for text, nan or inf
+proc opcheck::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value
+        && abs($value) <= 1.7976931348623157e308}]
 }

@@ -235,5 +235,11 @@ proc spice::figures {folder output} {
         }
         dict set figures [string tolower $name] $value
     }
+
+    # A singular first step passes only when gmin or source stepping then completes
+    if {[regexp -nocase -line {^warning: singular matrix:.*$} $output line]
+            && ![regexp -nocase {(gmin|source) stepping completed} $output]} {
+        error "$folder: ngspice: [string trim $line]"
+    }
     return $figures
 }

@@ -685,6 +685,17 @@ proc size::main {arguments} {
         puts "size: [string trimleft $note]"
     }
 
+    # keep the given sizes and report as they are when an amplifier miss is not pending
+    if {$open > 0} {
+        set folder [file join [dict get $options work] missed]
+        set sizes_path [file join $folder sizes.tcl]
+        set report_path [file join $folder ea_report.txt]
+        size::write $sizes_path $report_path $counts $targets $results $corners $iteration $notes
+        puts "size: $open misses after $iteration iterations are not in [dict get $options pending], so [dict get $options sizes] and [dict get $options report] are left as they were"
+        puts "size: this run's sizes and report are in $sizes_path and $report_path"
+        return 1
+    }
+
     # Size the LDO around the amplifier, in rounds bounded by a count
     set limits [ldosize::limits [dict get $options limits]]
     set ldo_counts [ldosize::first $targets $counts $corners]

@@ -34,11 +34,11 @@ test ldomeasure-1.3 {a short row fails with its line} -body {
 
 test ldomeasure-1.4 {a value that is no number fails with its line} -body {
     case text_value.txt 1
-} -returnCodes error -match glob -result "*text_value.txt:2: '1.19e+00v' is not a number"
+} -returnCodes error -match glob -result "*text_value.txt:2: '1.19e+00v' is not a finite number"
 
 test ldomeasure-1.5 {a nan fails with its line} -body {
     case nan_value.txt 1
-} -returnCodes error -match glob -result "*nan_value.txt:2: 'nan' is not a number"
+} -returnCodes error -match glob -result "*nan_value.txt:2: 'nan' is not a finite number"
 
 test ldomeasure-1.6 {an inf fails with its line} -body {
     case inf_value.txt 1

@@ -89,11 +89,11 @@ test opcheck-2.6 {a node or supply current that is no number fails} -body {
 } -result {{{pg reads '1.0v'}} {{supply current reads 'ten'}}}
 
 test opcheck-2.7 {a node that reads nan fails} -body {
-    opcheck::problems {node_pg 1.0 node_g1o nan supply_ua 10} 1.3 25
+    lindex [opcheck::problems {node_pg 1.0 node_g1o nan supply_ua 10} 1.3 25] 0
 } -match glob -result {g1o *}
 
 test opcheck-2.8 {a supply current that reads nan fails} -body {
-    opcheck::problems {node_pg 1.0 supply_ua nan} 1.3 25
+    lindex [opcheck::problems {node_pg 1.0 supply_ua nan} 1.3 25] 0
 } -match glob -result {supply current *}
 
 test opcheck-2.9 {a node that reads inf or -inf fails} -body {

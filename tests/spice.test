@@ -216,8 +216,12 @@ test spice-4.20 {a doAnalyses message behind a partial line fails} -body {
 # Warnings that the LDO benches pass: a singular first Newton step and a
 # res_xhigh_po step out of its voltage-coefficient range
 test spice-4.21 {a singular matrix warning on one node or two passes} -body {
-    spice::figures run "Warning: singular matrix:  check node xdut.g1o\n\nNote: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes xdut.r1_3 and xdut.vfb\nnode_pg = 1.0e+00\n"
+    spice::figures run "Warning: singular matrix:  check node xdut.g1o\n\nNote: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes xdut.r1_3 and xdut.vfb\nNote: Dynamic gmin stepping completed\nnode_pg = 1.0e+00\n"
 } -result {node_pg 1.0e+00}
+
+test spice-4.25 {a singular matrix warning with no completed stepping after it fails} -body {
+    spice::figures run "Warning: singular matrix:  check node xdut.g1o\n\nNote: Starting dynamic gmin stepping\nnode_pg = 1.0e+00\n"
+} -returnCodes error -result "run: ngspice: Warning: singular matrix:  check node xdut.g1o"
 
 test spice-4.22 {a square out of range in a resistor's voltage coefficient passes} -body {
     spice::figures run "Error: -3.41e+02, 2 out of range for ^\nError: 1e+300, 2 out of range for ^\nnode_pg = 1.0e+00\n"

@@ -1,4 +1,4 @@
-* Provoke a singular matrix with a node that only a capacitor reaches
+* Leave a node that only a capacitor reaches, so that every stepping fails
 v1 a 0 1
 r1 a b 1k
 c1 b c 1p
