@@ -191,21 +191,6 @@ proc ldosize::deck {folder name sizes text} {
     return [netlist::write [file join $folder $name] [ldobench::with_counts $text $sizes]]
 }
 
-# Return the nodeset lines of an operating point's figures
-proc ldosize::nodeset {figures suffix} {
-    set text ".nodeset"
-    dict for {name value} $figures {
-        if {[regexp "^node_(.+)$suffix\$" $name -> node]} {
-            set node [string map {xea_ xea.} $node]
-            append text " v(xdut.$node)=$value"
-        }
-    }
-    if {[dict exists $figures vout_v$suffix]} {
-        append text " v(vout)=[dict get $figures vout_v$suffix] v(vpass)=[dict get $figures vout_v$suffix]"
-    }
-    return "$text\n"
-}
-
 # Return the loop margins of load k in a run folder
 proc ldosize::margins {folder index} {
     set result [loop::crossings [loop::read [file join $folder loop_$index.txt]]]
@@ -265,9 +250,9 @@ proc ldosize::simulate {folder sizes targets corners} {
     return $results
 }
 
-# Check the operating points of a loop run, solve a failed one again from the
-# op run's ramp, and return the run's figures or fail
-proc ldosize::checked {folder run figures sizes targets corner vin loads reference} {
+# Check the operating points of a loop run, solve a failed one again with every
+# source ramped up from zero, and return the run's figures or fail
+proc ldosize::checked {folder run figures sizes targets corner vin loads} {
     set nominal [expr {1e6 * [dict get $targets iq_max]}]
     set failed {}
     set index 0
@@ -282,13 +267,11 @@ proc ldosize::checked {folder run figures sizes targets corner vin loads referen
         return $figures
     }
 
-    # solve again from the ramp's point at the nearest load, one run per failed load
+    # solve again with every source ramped up from zero, one run per failed load
     puts "size: $run: false operating point ([lindex $failed 2 0]); solving again from a slow ramp"
     foreach {index load problems} $failed {
-        set suffix [expr {$load > 0 ? "_2" : "_1"}]
         set again [file join $folder ${run}_again$index]
-        set text [ldobench::loop $targets [ldosize::header $corner] $vin [list $load] "" \
-            [ldosize::nodeset $reference $suffix]]
+        set text [ldobench::loop $targets [ldosize::header $corner] $vin [list $load] "" 1]
         set deck [ldosize::deck $again loop.sp $sizes $text]
         lassign [spice::run [list $deck]] path output
         set redone [spice::figures $path $output]
@@ -365,14 +348,13 @@ proc ldosize::judge {folder results sizes targets corners limits} {
     set groups {g1i g1o g2t g2o nbd}
     set typical [dict get [size::typical $corners] name]
     set vin [dict get $targets vin]
-    set reference [dict get $results [ldosize::run_name loop [size::typical $corners] $vin]]
 
     foreach corner $corners {
         set name [dict get $corner name]
         foreach vin $supplies {
             set op [dict get $results [ldosize::run_name op $corner $vin]]
             set run [ldosize::run_name loop $corner $vin]
-            set figures [ldosize::checked $folder $run [dict get $results $run] $sizes $targets $corner $vin $loads $op]
+            set figures [ldosize::checked $folder $run [dict get $results $run] $sizes $targets $corner $vin $loads]
             foreach problem [opcheck::problems $op $vin [expr {1e6 * ([dict get $targets iq_max] + $full)}] _2] {
                 error "$folder/[ldosize::run_name op $corner $vin]: false operating point at full load: $problem"
             }
@@ -512,10 +494,9 @@ proc ldosize::stage_currents {figures sizes} {
 }
 
 # Run the mismatch samples: loop and op at the mismatch loads, then the step,
-# in one deck a sample. Cases are {corner vin}, and the reference holds the
-# nominal op figures of each case by corner name, for a point solved again.
-# Return a list of {case sample figures}.
-proc ldosize::mismatch {folder sizes targets cases samples seed reference} {
+# in one deck a sample. Cases are {corner vin}. Return a list of
+# {corner vin sample figures loads-solved-again}.
+proc ldosize::mismatch {folder sizes targets cases samples seed} {
     variable mismatch_loads
     variable step_start
     variable step_release
@@ -527,7 +508,7 @@ proc ldosize::mismatch {folder sizes targets cases samples seed reference} {
             set header [ldosize::header $corner 1 [expr {$seed + $sample}]]
             set run [file join $folder [ldosize::run_name mm $corner $vin $sample]]
             dict set headers $run $header
-            set text [ldobench::loop $targets $header $vin $mismatch_loads "" "" 20 {1}]
+            set text [ldobench::loop $targets $header $vin $mismatch_loads "" 0 20 {1}]
             set text [ldobench::before_first_ac $text [ldobench::sink_sum $sizes _1]]
             set text [ldobench::add_step $text $targets $step_start [expr {$step_release - $step_start}]]
             lappend decks [ldosize::deck $run loop.sp $sizes $text]
@@ -555,11 +536,11 @@ proc ldosize::mismatch {folder sizes targets cases samples seed reference} {
                     continue
                 }
 
-                # solve again from the nominal ramp's point, with the same sample
+                # solve again with every source ramped up from zero, with the same sample
                 puts "size: [file tail $run]: false operating point at [format %g $load] A ([lindex $problems 0]); solving again from a slow ramp"
                 set again [file join $folder [file tail $run]_again$index]
-                set text [ldobench::loop $targets [dict get $headers $run] $vin [list $load] "" \
-                    [ldosize::nodeset [dict get $reference $name] _1] 20 [expr {$index == 1 ? {1} : {}}]]
+                set text [ldobench::loop $targets [dict get $headers $run] $vin [list $load] "" 1 20 \
+                    [expr {$index == 1 ? {1} : {}}]]
                 set text [ldobench::before_first_ac $text [ldobench::sink_sum $sizes _1]]
                 lassign [spice::run [list [ldosize::deck $again loop.sp $sizes $text]]] path output
                 set fresh [spice::figures $path $output]

@@ -30,7 +30,7 @@ namespace eval size {
     variable kinds {
         gain           {key ldo:spec:ea_gain label gain unit ""}
         full_load_gain {key ldo:spec:psr_dc label "full-load gain" unit ""}
-        headroom       {key ldo:spec:ea_gain label headroom unit mV}
+        headroom       {key ldo:size:ea_headroom label headroom unit mV}
         current        {key ldo:spec:iq label "current ratio" unit ""}
         pm             {key ldo:spec:pm label "pm" unit deg}
         low_pm         {key ldo:spec:pm label "low-output pm" unit deg}
@@ -725,13 +725,8 @@ proc size::main {arguments} {
         }
     }
     puts "size: ldo mismatch, [dict get $options ldo_samples] samples in each of [llength $cases] cases"
-    set reference [dict create]
-    foreach item $cases {
-        lassign $item corner vin
-        dict set reference [dict get $corner name] [dict get $ldo_results [ldosize::run_name op $corner $vin]]
-    }
     set samples [ldosize::mismatch [file join [dict get $options work] mismatch] $sizes $targets $cases \
-        [dict get $options ldo_samples] [dict get $options seed] $reference]
+        [dict get $options ldo_samples] [dict get $options seed]]
     lassign [ldosize::judge_mismatch $samples $targets $limits] spread mm_misses
     ldosize::print_mismatch $spread
     lassign [size::classify_ldo [concat $ldo_misses $mm_misses] $targets $rows [dict get $options pending]] ldo_notes ldo_open
