@@ -225,7 +225,7 @@ test gmid-1.1 {sweeps of both devices at tt succeed} -body {
 test gmid-1.2 {each device has 15 tt tables at each of its widths} -body {
     list [llength [glob -nocomplain -directory [file join $tables nfet_01v8_lvt] tt_*.tbl]] \
         [llength [glob -nocomplain -directory [file join $tables pfet_01v8_lvt] tt_*.tbl]]
-} -result {30 45}
+} -result {30 90}
 
 test gmid-1.3 {a table has its header and 131 rows from 0 to 1.3 V} -body {
     set handle [open $nfet_l1]
@@ -234,10 +234,10 @@ test gmid-1.3 {a table has its header and 131 rows from 0 to 1.3 V} -body {
     list [lrange $lines 2 9] [llength $lines] [lindex $lines 10 0] [lindex $lines end 0]
 } -result {{{# device sky130_fd_pr__nfet_01v8_lvt} {# corner tt} {# temp 27} {# l 1} {# vds 0.3} {# w 1} {# columns vgs id_w gm_id gm_gds ft cgg_w} {# sweep 0 1.3 0.01 131}} 141 0.000 1.300}
 
-test gmid-1.4 {the sweep script lists the 225 tables that make builds} -body {
+test gmid-1.4 {the sweep script lists the 360 tables that make builds} -body {
     set names [exec $tclsh [file join $root scripts tables.tcl] -list]
     list [llength $names] [lindex $names 0] [lindex $names end]
-} -result {225 nfet_01v8_lvt/tt_W1_L0.35_vds0.1.tbl pfet_01v8_lvt/ff_W2_L4_vds0.6.tbl}
+} -result {360 nfet_01v8_lvt/tt_W1_L0.35_vds0.1.tbl pfet_01v8_lvt/ff_W8_L4_vds0.6.tbl}
 
 # Table against single-device simulation
 
@@ -259,7 +259,7 @@ test gmid-2.4 {pfet table matches a single-finger device of the narrowest drawn 
 
 test gmid-2.5 {a W 3 device, which has no table, is refused rather than read from another width} -body {
     list [fault gmid::lookup nfet_01v8_lvt tt 3 1 0.3 vgs 0.6] [fault gmid::lookup pfet_01v8_lvt tt 3 1 0.3 vgs 0.6]
-} -result {{{GMID GRID} {gmid: w 3 of nfet_01v8_lvt has no tables (table widths 1 2; add it to gmid::widths in lib/gmid.tcl and run make tables)}} {{GMID GRID} {gmid: w 3 of pfet_01v8_lvt has no tables (table widths 0.42 1.75 2; add it to gmid::widths in lib/gmid.tcl and run make tables)}}}
+} -result {{{GMID GRID} {gmid: w 3 of nfet_01v8_lvt has no tables (table widths 1 2; add it to gmid::widths in lib/gmid.tcl and run make tables)}} {{GMID GRID} {gmid: w 3 of pfet_01v8_lvt has no tables (table widths 0.42 1.75 2 4 7.5 8; add it to gmid::widths in lib/gmid.tcl and run make tables)}}}
 
 # Range edges
 

@@ -80,8 +80,9 @@ proc magic_calls {dir} {
     return [llength $lines]
 }
 
+# Take the closing line of each sweep: 30 nfet tables or 90 pfet tables
 proc sweep_lines {output} {
-    return [regexp -all -inline -line {^tables: [np]fet_01v8_lvt \S+: (?:30|45) tables in .*$} $output]
+    return [regexp -all -inline -line {^tables: (?:nfet_01v8_lvt \S+: 30|pfet_01v8_lvt \S+: 90) tables in .*$} $output]
 }
 
 proc table_count {dir} {
@@ -97,12 +98,12 @@ test make-1.1 {a first make tables runs every sweep and names the count} -body {
     lassign [with_ngspice $ngspice {run_make $tables_clone tables TABLES_DIR=$tables_dir}] status output
     list $status [llength [sweep_lines $output]] [table_count $tables_dir] \
         [regexp -line {^tables: ran 6 of 6 sweeps in [0-9.]+ s$} $output]
-} -result {0 6 225 1}
+} -result {0 6 360 1}
 
 test make-1.2 {a second make tables runs no sweep and says the tables are up to date} -body {
     lassign [with_ngspice $ngspice {run_make $tables_clone tables TABLES_DIR=$tables_dir}] status output
     list $status [llength [sweep_lines $output]] [lindex [split $output \n] end]
-} -result [list 0 0 "tables: all 225 tables in $tables_dir are up to date"]
+} -result [list 0 0 "tables: all 360 tables in $tables_dir are up to date"]
 
 test make-1.3 {a deleted table is rebuilt by its own sweep alone} -body {
     set table [file join $tables_dir pfet_01v8_lvt ss_W0.42_L2_vds0.6.tbl]
@@ -110,7 +111,7 @@ test make-1.3 {a deleted table is rebuilt by its own sweep alone} -body {
     lassign [with_ngspice $ngspice {run_make $tables_clone tables TABLES_DIR=$tables_dir}] status output
     list $status [file exists $table] [sweep_lines $output] \
         [regexp -line {^tables: ran 1 of 6 sweeps in [0-9.]+ s$} $output]
-} -match glob -result {0 1 {{tables: pfet_01v8_lvt ss: 45 tables in * s}} 1}
+} -match glob -result {0 1 {{tables: pfet_01v8_lvt ss: 90 tables in * s}} 1}
 
 test make-1.4 {a table 1 s older than the sweep script is rebuilt, one as new is kept} -body {
     set script [file join $tables_clone scripts tables.tcl]
@@ -131,7 +132,7 @@ test make-1.5 {a failed sweep fails make tables and keeps its other tables, a re
     set failed [list $status [regexp {tables: ngspice failed for nfet_01v8_lvt tt} $output] [table_count $tables_dir]]
     lassign [with_ngspice $ngspice {run_make $tables_clone tables TABLES_DIR=$tables_dir}] status output
     list $failed $status [file exists $table] [llength [sweep_lines $output]]
-} -result {{1 1 224} 0 1 1}
+} -result {{1 1 359} 0 1 1}
 
 test make-1.6 {make tables with the kit nokit fails naming the kit and its model library, and runs no sweep} -body {
     set dir [file join $work nokit-tables]

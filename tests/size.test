@@ -28,36 +28,104 @@ set committed [dict create \
     tt [corner_figures 3274 3169] ss [corner_figures 3159 3070] ff [corner_figures 2826 2710] \
     mismatch {offsets {} sigma 1.93e-3 corner tt}]
 
-# Run size::main with the simulation replaced by the given results
-proc run_main {results targets_file pending_file} {
+# Stand-in LDO figures in the shapes that lib/ldosize.tcl returns
+set ldo_op {vout_v_1 1.2010 vout_v_2 1.1985 supply_ua_1 12.5 node_pg_2 0.45}
+set ldo_currents {nbd 0.32 g1i 0.80 g1o 0.80 g2t 1.20 g2o 7.50}
+set ldo_table {}
+foreach {corner vin} {tt 1.3 ss 1.3 ff 1.5} {
+    lappend ldo_table [dict create corner $corner vin $vin worst_pm 58.0 worst_load 1e-3 least_gm 14.0 \
+        vout0 1.2010 vout1 1.1985 iq 12.5 load_reg 2.5 undershoot 62.0 overshoot 40.0 sink_ua 1.05 \
+        pg_full 0.45 currents $ldo_currents]
+}
+set ldo_extra {
+    {kind low corner tt level 0.9 load 0 pm 62.0 gm 15.0}
+    {kind startup corner tt load none settle_us 18.0 bias_end 0.55}
+}
+set ldo_samples {{tt 1.3 1 {vout 1.2005 iq 12.4 sink 1.02 undershoot 61.0 pm_2 57.5 pm_3 55.0} {}}}
+set ldo_spread {
+    {tt 1.30} {vout {1.1950 3 1.2050 11} iq {11.8 5 13.1 2} sink {0.85 9 1.20 4}
+        pm_2 {55.0 7 60.0 1} pm_3 {52.0 7 58.0 1} undershoot {58.0 1 66.0 7}}
+}
+
+# Replace the LDO benches and their judges with the stand-in figures. Each
+# stub logs its call, so that a test can tell how far the LDO stage went.
+proc stub_ldo {} {
+    proc ldosize::simulate {folder sizes targets corners} {
+        lappend ::ldo_calls simulate
+        set ::ldo_simulated $sizes
+        set results [dict create]
+        foreach corner $corners {
+            foreach vin $ldosize::supplies {
+                dict set results [ldosize::run_name op $corner $vin] $::ldo_op
+            }
+        }
+        return $results
+    }
+    proc ldosize::judge {folder results sizes targets corners limits} {
+        lappend ::ldo_calls judge
+        return [list $::ldo_table $::ldo_extra $::ldo_misses]
+    }
+    proc ldosize::mismatch {folder sizes targets cases samples seed reference} {
+        lappend ::ldo_calls mismatch
+        return $::ldo_samples
+    }
+    proc ldosize::judge_mismatch {samples targets limits} {
+        lappend ::ldo_calls judge_mismatch
+        return [list $::ldo_spread $::mismatch_misses]
+    }
+}
+
+# Run size::main with the simulation replaced by the given results, and the
+# LDO stage by the stand-in figures with the given misses, each {kind figure text}
+proc run_main {results targets_file pending_file {ldo_misses {}} {mismatch_misses {}}} {
     global work limits root
     file delete -force $work/run
     file mkdir $work/run
-    foreach name {sizes.tcl ea_report.txt} {
+    foreach name {sizes.tcl ea_report.txt ldo_report.txt} {
         set channel [open $work/run/$name w]
         puts $channel "committed $name"
         close $channel
     }
     set ::stubbed $results
-    rename size::first_counts size::first_counts_saved
-    rename size::simulate size::simulate_saved
+    set ::ldo_misses $ldo_misses
+    set ::mismatch_misses $mismatch_misses
+    set ::ldo_calls {}
+    set ::ldo_simulated {}
+    set stubbed {size::first_counts size::simulate ldosize::simulate ldosize::judge ldosize::mismatch ldosize::judge_mismatch}
+    foreach name $stubbed {
+        rename $name ${name}_saved
+    }
     proc size::first_counts {targets corners} {
         return {n_bias 2 n_vcp 1 n_tail 5 n_sink 15 n_in 4 n_mir 2 n_cas 2 n_vcpd 1 n_up 1}
     }
     proc size::simulate {folder counts targets corners} {
         return $::stubbed
     }
+    stub_ldo
     try {
         set status [size::main [list -targets $targets_file -limits $limits -pending $pending_file \
             -tables [file join $root build tables] -work $work/run/build -sizes $work/run/sizes.tcl \
-            -report $work/run/ea_report.txt -iterations 1]]
+            -report $work/run/ea_report.txt -ldo_report $work/run/ldo_report.txt -iterations 1]]
     } finally {
-        rename size::first_counts {}
-        rename size::simulate {}
-        rename size::first_counts_saved size::first_counts
-        rename size::simulate_saved size::simulate
+        foreach name $stubbed {
+            rename $name {}
+            rename ${name}_saved $name
+        }
     }
     return $status
+}
+
+# Return the sizes dict that a sizes.tcl file sets
+proc read_sizes {path} {
+    set interpreter [interp create -safe]
+    try {
+        set channel [open $path]
+        $interpreter eval [read $channel]
+        close $channel
+        return [$interpreter eval {set sizes}]
+    } finally {
+        interp delete $interpreter
+    }
 }
 
 proc first_line {path} {
@@ -76,12 +144,13 @@ proc grep_file {path pattern} {
 
 # make size with a target past reach
 
-test size-1.1 {a target that is not met stops the run and leaves the given sizes and report} -match glob -body {
+test size-1.1 {a target that is not met stops the run before the LDO stage and leaves the given sizes and reports} -match glob -body {
     set status [run_main $committed [file join $cases gain5000.tcl] [file join $cases pending_none.txt]]
     list $status [first_line $work/run/sizes.tcl] [first_line $work/run/ea_report.txt] \
+        [first_line $work/run/ldo_report.txt] $::ldo_calls \
         [file exists $work/run/build/missed/sizes.tcl] \
         [llength [grep_file $work/run/build/missed/ea_report.txt {^Miss: }]]
-} -result {1 {committed sizes.tcl} {committed ea_report.txt} 1 6} -output {*size: Miss: gain 2826 at ff, below the ea_gain target of 5000*}
+} -result {1 {committed sizes.tcl} {committed ea_report.txt} {committed ldo_report.txt} {} 1 6} -output {*size: Miss: gain 2826 at ff, below the ea_gain target of 5000*}
 
 test size-1.2 {misses whose rows give the best figures are pending and the sizes are written} -match glob -body {
     set status [run_main $committed [file join $cases gain5000.tcl] [file join $cases pending_best.txt]]
@@ -126,6 +195,37 @@ test size-1.9 {a pending row without a reason fails with its line} -body {
 test size-1.10 {the committed pending list reads} -body {
     llength [size::read_pending [file join $root signoff pending]]
 } -match regexp -result {^[1-9][0-9]*$}
+
+# LDO stage after the amplifier
+
+test size-1.11 {an LDO stage without a miss writes the ea and ldo counts it simulated and the LDO report} -match glob -body {
+    set status [run_main $committed [file join $root targets ldo.tcl] [file join $cases pending_none.txt]]
+    set sizes [read_sizes $work/run/sizes.tcl]
+    list $status $::ldo_calls [dict keys $sizes] [expr {$sizes eq $::ldo_simulated}] \
+        [dict exists $sizes ldo n_pass] [first_line $work/run/ldo_report.txt] \
+        [grep_file $work/run/ldo_report.txt {^Misses: none$}]
+} -result {0 {simulate judge mismatch judge_mismatch} {ea ldo} 1 1 {LDO schematic figures, generated by scripts/size.tcl (make size), round 1} {{Misses: none}}} -output {*size: wrote *sizes.tcl, *ea_report.txt and *ldo_report.txt*}
+
+test size-1.12 {an LDO miss that no pending row covers leaves the given sizes and reports} -match glob -body {
+    set status [run_main $committed [file join $root targets ldo.tcl] [file join $cases pending_none.txt] \
+        {{undershoot 131.5 {undershoot 131.5 mV at ff, 1.5 V}}}]
+    list $status [first_line $work/run/sizes.tcl] [first_line $work/run/ea_report.txt] \
+        [first_line $work/run/ldo_report.txt] [dict keys [read_sizes $work/run/build/missed/sizes.tcl]] \
+        [grep_file $work/run/build/missed/ldo_report.txt {^Miss: .*$}]
+} -result {1 {committed sizes.tcl} {committed ea_report.txt} {committed ldo_report.txt} {ea ldo} {{Miss: undershoot 131.5 mV at ff, 1.5 V}}} -output {*no pending row ldo:spec:undershoot gives 'best undershoot 131.5 mV'*}
+
+test size-1.13 {a mismatch miss that no pending row covers leaves the given sizes} -match glob -body {
+    set status [run_main $committed [file join $root targets ldo.tcl] [file join $cases pending_none.txt] \
+        {} {{mm_sink -0.05 {no standing sink under mismatch at tt 1.30 V, sample 4}}}]
+    list $status [first_line $work/run/sizes.tcl] [first_line $work/run/ldo_report.txt] $::ldo_calls
+} -result {1 {committed sizes.tcl} {committed ldo_report.txt} {simulate judge mismatch judge_mismatch}} -output {*size: Miss: no standing sink under mismatch at tt 1.30 V, sample 4*}
+
+test size-1.14 {an LDO miss whose row gives its best figure is pending and the sizes are written} -match glob -body {
+    set status [run_main $committed [file join $root targets ldo.tcl] [file join $cases pending_ldo.txt] \
+        {{undershoot 131.5 {undershoot 131.5 mV at ff, 1.5 V}}}]
+    list $status [dict keys [read_sizes $work/run/sizes.tcl]] \
+        [llength [grep_file $work/run/ldo_report.txt {^Pending: undershoot 131.5 mV at ff, 1.5 V }]]
+} -result {0 {ea ldo} 1} -output {*size: Pending: undershoot 131.5 mV at ff, 1.5 V*}
 
 # worst of each kind of miss
 
@@ -362,7 +462,7 @@ test size-6.4 {a real point far off the table gives no VGS} -setup {
     size::vgs ea_plong {name tt process tt} 1e-3 1
 } -result {}
 
-# 150 nA through two pull-up units of 0.42 um is 178.6 nA/um
+# 150 nA through two pull-up units of 2 um is 37.5 nA/um
 test size-6.5 {a leaf cell is looked up at its own width, L and process, at its density} -body {
     rename gmid::lookup gmid::lookup_saved
     proc gmid::lookup {args} {
@@ -377,7 +477,7 @@ test size-6.5 {a leaf cell is looked up at its own width, L and process, at its 
     }
     lassign $::looked_up device corner width length drain by density
     list $vgs $device $corner $width $length $drain $by [format %.4g $density]
-} -result {0.42 pfet_01v8_lvt ss 0.42 1 0.3 id_w 1.786e-07}
+} -result {0.42 pfet_01v8_lvt ss 2 1 0.3 id_w 3.75e-08}
 
 test size-6.6 {a leaf cell whose width has no tables fails with GMID GRID} -setup {
     set saved $ea::units
@@ -386,7 +486,7 @@ test size-6.6 {a leaf cell whose width has no tables fails with GMID GRID} -setu
     size::vgs ea_pup {name tt process tt} 150e-9 1
 } -cleanup {
     set ea::units $saved
-} -returnCodes error -result {gmid: w 0.5 of pfet_01v8_lvt has no tables (table widths 0.42 1.75 2; add it to gmid::widths in lib/gmid.tcl and run make tables)}
+} -returnCodes error -result {gmid: w 0.5 of pfet_01v8_lvt has no tables (table widths 0.42 1.75 2 4 7.5 8; add it to gmid::widths in lib/gmid.tcl and run make tables)}
 
 if {![info exists ::keep]} {file delete -force $work}
 cleanupTests
