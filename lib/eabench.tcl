@@ -47,10 +47,12 @@ proc eabench::open_loop {counts targets corner models} {
     append text ".param servo=1\n"
     append text "vin vin 0 $vin\nvbias vbias 0 $vin\nvref vref 0 $vref\n"
     append text "ibias vbias ibias [dict get $targets ibias]\n"
-    # tie the sink gate to the bias diode, because its own bias element comes with G2
+    # tie the sink gate to the bias diode, and sink the rest of the LDO's
+    # standing sink at PG, so that the pull-up works at its LDO current
     append text "x1 vin 0 ibias vref vfb pg ibias o1 ldo_ea\n"
     append text "co1 o1 vin [dict get $targets co1]\n"
     append text "cgate pg 0 [dict get $targets ea_cgate]\n"
+    append text "istand pg 0 dc [eabench::standing $targets]\n"
 
     # hold the pass gate at mid-supply through a servo far below 1 Hz
     append text "eservo target 0 vol='$vref + servo*(($target) - v(pg))'\n"
@@ -91,6 +93,16 @@ proc eabench::open_loop {counts targets corner models} {
     return $text
 }
 
+# Return the part of the LDO's standing sink at PG that the amplifier's own
+# sink does not draw, in A
+proc eabench::standing {targets} {
+    set rest [expr {[dict get $targets sink_standing] - [dict get $targets ea_i2]}]
+    if {$rest < 0} {
+        error "the standing sink target [dict get $targets sink_standing] A lies below ea_i2"
+    }
+    return [format %.4g $rest]
+}
+
 # Write the mismatch bench, with one copy of ldo_ea and its own servo for each sample
 proc eabench::mismatch {counts targets corner models samples seed} {
     set vin [dict get $targets vin]
@@ -106,6 +118,7 @@ proc eabench::mismatch {counts targets corner models samples seed} {
         append text "x$index vin 0 ibias$index vref vfb$index pg$index ibias$index o1_$index ldo_ea\n"
         append text "co1_$index o1_$index vin [dict get $targets co1]\n"
         append text "cgate$index pg$index 0 [dict get $targets ea_cgate]\n"
+        append text "istand$index pg$index 0 dc [eabench::standing $targets]\n"
         append text "eservo$index vfb$index 0 vol='$vref + (($target) - v(pg$index))'\n"
     }
     append text ".control\nset num_threads=1\nop\n"
@@ -188,10 +201,11 @@ proc eabench::signoff_deck {targets} {
     append text ".param servo=1\n"
     append text "vin vin 0 {vdd}\nvbias vbias 0 {vdd}\nvref vref 0 $vref\n"
     append text "ibias vbias ibias [dict get $targets ibias]\n"
-    append text "* the sink gate sits on the bias diode; in the LDO the sink drive sets it\n"
+    append text "* the sink gate sits on the bias diode, and istand draws the rest of the LDO's standing sink\n"
     append text "x1 vin 0 ibias vref vfb pg ibias o1 ldo_ea\n"
     append text "co1 o1 vin [dict get $targets co1]\n"
     append text "cgate pg 0 [dict get $targets ea_cgate]\n"
+    append text "istand pg 0 dc [eabench::standing $targets]\n"
     append text "eservo target 0 vol='$vref + servo*(vdd/2 - v(pg))'\n"
     append text "rservo target vfbdc 1g\ncservo vfbdc 0 1\n"
     append text "vac vfb vfbdc dc 0 ac 1\n"

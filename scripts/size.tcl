@@ -30,7 +30,7 @@ namespace eval size {
     variable kinds {
         gain           {key ldo:spec:ea_gain label gain unit ""}
         full_load_gain {key ldo:spec:psr_dc label "full-load gain" unit ""}
-        headroom       {key ldo:size:ea_headroom label headroom unit mV}
+        headroom       {key ldo:spec:ea_gain label headroom unit mV}
         current        {key ldo:spec:iq label "current ratio" unit ""}
         pm             {key ldo:spec:pm label "pm" unit deg}
         low_pm         {key ldo:spec:pm label "low-output pm" unit deg}

@@ -65,7 +65,7 @@ proc stub_ldo {} {
         lappend ::ldo_calls judge
         return [list $::ldo_table $::ldo_extra $::ldo_misses]
     }
-    proc ldosize::mismatch {folder sizes targets cases samples seed reference} {
+    proc ldosize::mismatch {folder sizes targets cases samples seed} {
         lappend ::ldo_calls mismatch
         return $::ldo_samples
     }
