@@ -1,7 +1,7 @@
 Error amplifier layout
 ======================
 
-The error amplifier ``ldo_ea`` is laid out from six leaf cells drawn in Magic, one for each kit device size in ``lib/ea.tcl``. The placer ``scripts/place_ea.tcl`` arrays them by the counts in ``design/ldo/sizes.tcl``, routes every pin in a channel between two rows of cells, and writes ``build/gds/ldo_ea.gds``. It also saves ``build/mag/ldo_ea.mag``, which you can open in Magic with ``cells/`` on the search path. When the sizes change, you run the placer again and the layout follows.
+The error amplifier ``ldo_ea`` is laid out from six leaf cells drawn in Magic, one for each entry of ``ea::units`` in ``lib/ea.tcl``. The placer ``scripts/place_ea.tcl`` arrays them by the counts in ``design/ldo/sizes.tcl``, routes every pin in a channel between two rows of cells, and writes ``build/gds/ldo_ea.gds``. It also saves ``build/mag/ldo_ea.mag``, which you can open in Magic with ``cells/`` on the search path. When the sizes change, you run the placer again and the layout follows.
 
 Building the layout
 -------------------
@@ -71,10 +71,10 @@ The table gives the outlines of the committed cells, which ``scripts/draw_ea_cel
      - 10.34
    * - ea_pup
      - sky130_fd_pr__pfet_01v8_lvt
-     - 0.42
+     - 2
      - 1
-     - 1.84 x 2.62
-     - 4.82
+     - 3.22 x 2.62
+     - 8.44
 
 The outline of a cell is its ``FIXED_BBOX`` property, with the origin at the lower left. Its width is a whole number of pin columns, which lie on a 0.46 um pitch with the first centre 0.23 um from the left edge. The other layers are kept far enough inside the outline that cells of the same type abut in any order within a row, and a pMOS cell's nwell fills its outline so that neighbouring wells on the same net merge.
 
@@ -93,10 +93,10 @@ Each pin is a metal2 pad 0.28 um wide on its own column, with a via1 to the meta
      - 1
      - drain strip
    * - B
-     - 2, or 3 in the 0.42 um cells
+     - 2, or 3 in ea_plong
      - body tap rail
    * - G
-     - last column, or 2 in the 0.42 um cells
+     - last column, or 2 in ea_plong
      - gate contact strip
 
 The subcircuit of each cell is in a file of the same name in ``cells/`` (for example ``cells/ea_nbias.spice``), and its text is exactly what ``ea::unit_subckt`` returns, so the layout and the schematic netlist use the same pin order (D G S B).
@@ -150,14 +150,14 @@ The channel holds one metal3 track for each net of the lower row and, above them
    * - Shortest track
      - 1.0
 
-Each port (VIN, VSS, IBIAS, VREF, VFB, PG, SINKG) is labelled on metal3 at the left end of its track, on the lower track when the net has two. Internal nets such as TAIL, D1, O1, X1, X2 and VCP are not labelled.
+Each port (VIN, VSS, IBIAS, VREF, VFB, PG, SINKG, O1) is labelled on metal3 at the left end of its track, on the lower track when the net has two. Internal nets such as TAIL, D1, X1, X2 and VCP are not labelled.
 
 The channel grows by 0.64 um for each net that a row adds.
 
 Figures
 -------
 
-These figures come from ``make layout`` with the counts of ``design/ldo/sizes.tcl``, which ``make size`` wrote at the tt, ss and ff corners of ``signoff/ldo.limits.toml``, except the last two, which come from ``signoff run signoff/ldo.toml``. Layout and extraction take no corner.
+These figures come from ``make layout`` with the counts of ``design/ldo/sizes.tcl``, which ``make size`` wrote at the tt, ss and ff corners of ``signoff/ldo.limits.toml``, except the last three, which come from sign-off runs. Layout and extraction take no corner.
 
 .. list-table::
    :header-rows: 1
@@ -166,13 +166,13 @@ These figures come from ``make layout`` with the counts of ``design/ldo/sizes.tc
      - Value
      - Run
    * - Leaf instances
-     - 39
+     - 40, from 12 groups
      - ``make layout``
    * - Instances in the lower and upper row
-     - 21 and 18
+     - 22 and 18
      - ``make layout``
    * - Units of ms moved to the upper row
-     - 8
+     - 7
      - ``make layout``
    * - Metal3 tracks of the lower and upper row
      - 10 and 9
@@ -180,21 +180,29 @@ These figures come from ``make layout`` with the counts of ``design/ldo/sizes.tc
    * - Nets joined beyond the ends of the rows
      - 6
      - ``make layout``
+   * - Ports labelled
+     - 8
+     - ``make layout``
    * - Size (um)
-     - 46.86 x 27.14
+     - 48.70 x 27.14
      - ``make layout``
    * - Area (um2)
-     - 1,272
+     - 1,322
      - ``make layout``
    * - Channel height (um)
      - 11.98 (27.14 less the rows of 5.54 and 9.62)
      - ``make layout``
    * - Area (um2)
-     - 1,278
-     - ``signoff run signoff/ldo.toml`` (LVS)
+     - 1,328.5
+     - ``signoff run signoff/ldo.toml --only drc,lvs`` (LVS)
+   * - DRC and LVS
+     - clean (no violation, 40 devices and 8 ports match)
+     - ``signoff run signoff/ldo.toml --only drc,lvs``
    * - Wiring capacitance (fF)
-     - 205.3
+     - to be filled
      - ``signoff run signoff/ldo.toml`` (extraction)
+
+Sign-off figures: to be filled from signoff run signoff/ldo.toml
 
 Limitations
 -----------
