@@ -355,8 +355,10 @@ proc ldosize::judge {folder results sizes targets corners limits} {
             set op [dict get $results [ldosize::run_name op $corner $vin]]
             set run [ldosize::run_name loop $corner $vin]
             set figures [ldosize::checked $folder $run [dict get $results $run] $sizes $targets $corner $vin $loads]
-            foreach problem [opcheck::problems $op $vin [expr {1e6 * ([dict get $targets iq_max] + $full)}] _2] {
-                error "$folder/[ldosize::run_name op $corner $vin]: false operating point at full load: $problem"
+            foreach {suffix load} [list _1 0 _2 $full] {
+                foreach problem [opcheck::problems $op $vin [expr {1e6 * ([dict get $targets iq_max] + $load)}] $suffix] {
+                    error "$folder/[ldosize::run_name op $corner $vin]: false operating point at [format %g $load] A: $problem"
+                }
             }
 
             # margins at every load
@@ -460,11 +462,12 @@ proc ldosize::judge {folder results sizes targets corners limits} {
         foreach {case suffix} {none _1 full _2} {
             set rows [ldomeasure::read [file join $folder [ldosize::run_name startup $corner $vin $case] startup.txt] 2]
             set settle [ldomeasure::settle $rows [dict get $op vout_v$suffix] $band $ramp]
-            lappend extra [dict create kind startup corner $name load $case settle_us [expr {1e6 * $settle}] \
+            set label [expr {$case eq "none" ? "no load" : "full load"}]
+            lappend extra [dict create kind startup corner $name load $label settle_us [expr {1e6 * $settle}] \
                 bias_end [ldosize::value_at $rows $ramp 3]]
             if {1e6 * $settle > [dict get $limits startup max]} {
-                lappend misses [list startup [expr {1e6 * $settle}] [format "start-up %.1f us at %s, %s load" \
-                    [expr {1e6 * $settle}] $name $case]]
+                lappend misses [list startup [expr {1e6 * $settle}] [format "start-up %.1f us at %s, %s" \
+                    [expr {1e6 * $settle}] $name $label]]
             }
         }
     }
@@ -626,7 +629,7 @@ proc ldosize::table_lines {table extra} {
             lappend lines [format "%-6s VOUT %.2f V, %g A: pm %.1f deg, gain margin %.1f dB" [dict get $row corner] \
                 [dict get $row level] [dict get $row load] [dict get $row pm] [dict get $row gm]]
         } else {
-            lappend lines [format "%-6s start-up at %s load: %.1f us after the ramp, local bias node %.3f V at its end" \
+            lappend lines [format "%-6s start-up at %s: %.1f us after the ramp, local bias node %.3f V at its end" \
                 [dict get $row corner] [dict get $row load] [dict get $row settle_us] [dict get $row bias_end]]
         }
     }

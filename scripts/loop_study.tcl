@@ -311,7 +311,7 @@ proc study::leaders {curves low high} {
 proc study::deck {targets header vin loads points} {
     variable nodes
     variable devices
-    set text [ldobench::loop $targets $header $vin $loads "" "" $points]
+    set text [ldobench::loop $targets $header $vin $loads "" 0 $points]
     set marker "ac dec $points 1 10g\nlet tv = -v(vpass)/v(vout)\n"
     set result ""
     set index 0

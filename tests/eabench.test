@@ -140,8 +140,9 @@ test eabench-3.1 {the DC gain at tt agrees with the hand calculation within 30 %
     expr {$gain > [dict get $targets ea_gain] && $gain / $hand > 0.77 && $gain / $hand < 1.3}
 } -result 1
 
-test eabench-3.2 {the stage currents add up to the VIN current within 3 %} -body {
-    set sum [expr {[dict get $figures ea_i1_a] + [dict get $figures ea_ivcp_a] + [dict get $figures ea_i2_a]}]
+test eabench-3.2 {the stage currents and the standing-sink source add up to the VIN current within 3 %} -body {
+    set sum [expr {[dict get $figures ea_i1_a] + [dict get $figures ea_ivcp_a] + [dict get $figures ea_i2_a]
+        + [eabench::standing $targets]}]
     puts [format "eabench.test: stages %.1f nA, VIN %.1f nA" [expr {$sum * 1e9}] [expr {[dict get $figures ea_ivin_a] * 1e9}]]
     expr {abs($sum / [dict get $figures ea_ivin_a] - 1) < 0.03}
 } -result 1
@@ -385,6 +386,7 @@ proc level_bench {counts targets corner levels} {
         append text "x$index vin 0 ibias$index vref vfb$index pg$index ibias$index o1_$index ldo_ea\n"
         append text "co1_$index o1_$index vin [dict get $targets co1]\n"
         append text "cgate$index pg$index 0 [dict get $targets ea_cgate]\n"
+        append text "istand$index pg$index 0 dc [eabench::standing $targets]\n"
         # a servo gain of 100 holds PG within about 10 uV of its level in spite of the offset
         append text "eservo$index target$index 0 vol='$vref + 100*($level - v(pg$index))'\n"
         append text "rservo$index target$index vfbdc$index 1g\ncservo$index vfbdc$index 0 1\n"

@@ -60,6 +60,16 @@ test opcheck-1.2 {the false point fails, naming g1o} -body {
     opcheck::problems $figures [dict get $figures vin_v] [dict get $figures nominal_ua]
 } -match glob -result {*g1o at *, outside -0.1 to 1.40 V*}
 
+test opcheck-1.3 {the false point captured from a make size mismatch sample fails on its nodes and its supply current} -body {
+    set figures [opcheck::read [file join $cases captured_false_point.txt]]
+    set problems [opcheck::problems $figures [dict get $figures vin_v] [dict get $figures nominal_ua]]
+    list [llength [lsearch -all -glob $problems {g2o at *}]] [llength [lsearch -all -glob $problems {supply current *}]]
+} -result {1 1}
+
+test opcheck-1.4 {op_post.tcl exits 1 on the captured false point} -body {
+    post [file join $cases captured_false_point.txt]
+} -match glob -result {1 {} {op_post: *captured_false_point.txt: false operating point: *}}
+
 # limits of the check, with VIN at 1.3 V and 25 uA nominal
 
 test opcheck-2.1 {a node just past either rail is a problem} -body {
