@@ -1,11 +1,11 @@
 Design review
 =============
 
-Before design work began, the planned circuits of the LDO and the CAM and the planned steps of the sizing tool were checked against the specification (the locked LDO and CAM limits) and against the 100 mV-dropout OCL-LDO paper, Sections II and III. The checks used hand calculation and single-device ngspice probes of the kit models. Each finding changed the planned design. A schematic simulation of the changed LDO (kit transistor models, ideal passives) then withdrew the first fix of R9 and added R12, and a second check of the changed design found R13 to R17. No limit was changed.
+Before design work began, the planned circuits of the LDO and the CAM and the planned steps of the sizing tool were checked against the specification (the locked LDO and CAM limits) and against the 100 mV-dropout OCL-LDO paper, Sections II and III. The checks used hand calculation and single-device ngspice probes of the kit models. Each finding changed the planned design. A schematic simulation of the changed LDO (kit transistor models, ideal passives) then withdrew the first fix of R9 and added R12, and a second check of the changed design found R13 to R17. After the error amplifier was built, schematic probes of the whole LDO and reviews of the plan between them found R18 to R36. No limit was changed.
 
-The figures in the Failing case column of the findings come from that hand calculation, from those probes and from that schematic simulation, and none of their benches is in the repository. The figures of the present design are in the Error amplifier document, with the commands that made them.
+The figures in the Failing case columns come from that hand calculation, from those probes and from those schematic simulations, and none of their benches is in the repository. The figures of the present design are in the Error amplifier and LDO documents, with the commands that made them.
 
-This release builds the error amplifier (ldo_ea) together with the gm/ID tables, the targets, and the sizing and netlist steps. The pass device, G1, G2, the passives, the LDO top cell, the LDO benches and the CAM are not built yet. A finding that depends on them stays open under the row of the open-items list (``signoff/pending``) named in the Status column, and the reason given in that row says what is still missing.
+This release builds the whole LDO on the schematic: the error amplifier (ldo_ea), which is also laid out, and around it the pass device, G1, G2, the sink paths, the bias tree and the passives, sized by ``make size`` and judged by the op and loop benches of the sign-off. The layout of the LDO top cell, the step, start-up and psr benches, and the CAM are not built yet. A finding that depends on them stays open under the row of the open-items list (``signoff/pending``) that the table names, and the reason given in that row says what is still missing. The Status column of the first table gives the state of R1 to R17 when the error amplifier was released. Section "Findings on the whole LDO" gives R18 to R36 as the present design meets them.
 
 Findings
 --------
@@ -108,20 +108,20 @@ Findings
 Cases raised after the design review
 ------------------------------------
 
-Four further cases were raised in an issue filed after the design review. None of them has been simulated, and each is held as a rule in the reason of a pending row until its bench is built.
+Four further cases were raised in an issue filed after the design review. Each is held as a rule in the reason of a pending row until its bench is built. The loop bench of this release meets the third.
 
 1. A burst of CAM searches can pull VOUT below 1.1 V before the LDO answers. Each search takes about 0.27 pC at 5 fJ/bit, which is 30 mV on 8.9 pF, so from 1.17 V the third search takes VOUT below 1.1 V. The load step bench is milder than this. The case is not built yet and is kept in the reason of ``system:ldo_cam``, where the system bench must start from an idle CAM into continuous searches at each corner and keep VOUT at 1.1 V or more with no match errors.
 
-2. A retargeted LDO could be signed off against the locked target, because the locked rows fix 1.2 V, 1 mA and 10 pF. The case is still open. The repository's overview (lahar-sizer, section "Running") states that a SIGNOFF PASS covers only the locked 1.2 V, 1 mA, 10 pF target. The sizing step already takes its own limits (gain and currents) from the targets file, but the LDO benches that would take their conditions from the targets are not built. The rule is kept in the reasons of ``ldo:spec:vout`` and ``ldo:spec:undershoot``.
+2. A retargeted LDO could be signed off against the locked target, because the locked rows fix 1.2 V, 1 mA and 10 pF. The case is still open. The repository's overview (lahar-sizer, section "Running") states that a SIGNOFF PASS covers only the locked 1.2 V, 1 mA, 10 pF target. The sizing step takes its own limits (gain and currents) from the targets file, and the op and loop benches take VREF, IBIAS and the full load from it, while the sign-off rows still hold the locked 1.2 V, 1 mA and 10 pF. The rule is kept in the reason of ``ldo:spec:vout``.
 
-3. The phase margin can be misread when the loop gain crosses unity more than once. The loop bench is not built yet. Its rule is kept in the reason of ``ldo:spec:pm``: pm_deg is the smallest distance from -180 degrees over every unity-gain crossing in either direction, and a unit test must cover three crossings, with the worst one in each position.
+3. The phase margin can be misread when the loop gain crosses unity more than once. The loop bench now takes pm_deg as the smallest distance from -180 degrees over every unity-gain crossing in either direction (LDO, section "Testbenches"), and ``tests/loop.test`` covers three crossings with the worst one first, in the middle and last (loop-3.1 to 3.3).
 
-4. The start-up bench could pass when VOUT never regulates. The bench is not built yet. Its rule is kept in the reason of ``ldo:spec:startup``: the 2 % band is centred on the DC-regulated VOUT of the same corner and load, and the bench fails when VOUT ends outside the band.
+4. The start-up bench could pass when VOUT never regulates. The sign-off bench is not built yet. Its rule is kept in the reason of ``ldo:spec:startup``: the 2 % band is centred on the DC-regulated VOUT of the same corner and load, and the bench fails when VOUT ends outside the band. The start-up runs of ``make size`` already follow it (``tests/ldomeasure.test``, ldomeasure-4.5 and 4.6).
 
 Second design review of the error amplifier
 -------------------------------------------
 
-The error amplifier as first built was checked a second time, against the specification and against the Error amplifier document as it then stood. Its mirror unit was W = 3.5 um, L = 4 um, and a pfet pseudo-resistor biased its sink gate from IBIAS. ldo_ea alone was simulated on the schematic at tt, ss and ff, and the benches of those simulations are not in the repository. Effects on the whole LDO were reasoned, not simulated, because G1, G2 and the top cell are not built.
+The error amplifier as first built was checked a second time, against the specification and against the Error amplifier document as it then stood. Its mirror unit was W = 3.5 um, L = 4 um, and a pfet pseudo-resistor biased its sink gate from IBIAS. ldo_ea alone was simulated on the schematic at tt, ss and ff, and the benches of those simulations are not in the repository. Effects on the whole LDO were reasoned, not simulated, because G1, G2 and the top cell were not built then.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,91 @@ The error amplifier as first built was checked a second time, against the specif
      - Fixed. The benches tie SINKG to IBIAS, and the Error amplifier document gives its 0.24 pF.
 
 The same simulations of the amplifier as first built found no fault in the DC gain at VIN/2 and at VIN = 1.5 V at every corner, the gain with PG at 0.1 to 0.3 V, the cascode bias at VIN = 1.3 and 1.5 V, the DC slope of the sign-off bench, and the kit's mismatch per leaf instance. These results belong to that amplifier. On the present one, ``make size`` holds the gain with PG at 0.3 V to ea_gain, and in this release the lower edge of its swing at ff lies at 0.100 V (Error amplifier, section Figures).
+
+Findings on the whole LDO
+-------------------------
+
+R18 to R36 came from schematic probes of the whole LDO, every element a kit device, and from reviews of the plan between them. The table gives the findings that the schematic and its sizing step can show, each with the failing case of the plan's review, what the built design does, and the test or run that covers it now. The others (R20, R22, R27, R29, R33 and R35) need the step and start-up benches, the pass-device fault or the extracted layout, which come with the next issues. The figures in the Covered by column come from the ``make size`` run of the LDO document (mismatch seed 20261224), unless another run is named. The rows that are still unmet, and why, are in LDO, section "Rows not met".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 29 29 29
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Built design
+     - Covered by
+   * - R18
+     - high
+     - With the plan's first values (Cpass2 30 fF, a sink gate coupled through 0.2 pF), the worst phase margins of the whole-LDO probes were -26, -4 and -23 degrees at tt, ss and ff. Above its two low poles the amplifier is a double integrator at PG, G2 through Cpass2 is a flat term, and their sum has a notch. A small Miller capacitor with a series resistor in the amplifier met the margin but held PG during the step (119 and 199 mV at tt and ff).
+     - A sink transconductance at PG (skx and the amplifier's ms on SM, with the floor skf) takes the middle band between the amplifier and G2, and Cpass2 is 24 MIM units (4.95 pF). One MIM unit from O1 to VIN makes the amplifier's path fall away above about 0.1 MHz. The amplifier has no Miller capacitor.
+     - pm and gain_margin rows of ``signoff/ldo.toml`` (loop bench, six loads). ``make size`` runs the loop and the step at every corner and VIN and prints both (LDO, section "Figures"). Loop study.
+   * - R19
+     - high
+     - A G-stage output pfet biased at VSG = I·R (W = 90 um) carried 17 uA at tt, 0.02 uA at ss and 215 uA at ff.
+     - No stage has a fixed gate bias. G1's and G2's output devices mirror their diode loads, and G1's input and G2's tail mirror NB, which IBIAS feeds.
+     - ``make size`` prints every G-stage current per corner and VIN and misses one outside 0.5 to 2 times its tt value. The run of the LDO document gives 0.67 to 1.30 times. iq row.
+   * - R21
+     - high
+     - MIM-coupled sink gates kept the charge of start-up, when G2's first stage drops about 0.6 V as its pair switches. The sinks then drew 3 to 5 uA, held PG near 0 V and let VOUT follow VIN, and start-up took 269 to 361 us with ideal 100 Mohm bias.
+     - No sink gate is coupled through a capacitor. The sinks are driven from G2's pair by DC current paths (sdd, sdm and the offset sdo into the diode SM), so they fall to zero when VOUT is high and are bounded by a multiple of G2's tail.
+     - Start-up runs of ``make size`` at every corner, at no load and into 1.2 kohm (7.1 us or less). The startup row waits for its sign-off bench (``ldo:spec:startup``).
+   * - R23
+     - medium
+     - The probe's G-stage output pfets ran hot, because their 10:1 replicas at L = 0.5 um had about 0.35 V across them against 0.95 V on the outputs, and Iq reached 20.08 uA at ff.
+     - Each mirror pair is built from one leaf cell, so both sides share W and L: ldo_pload (L = 1 um) for the G1 and G2 loads and outputs, ldo_nbias (L = 4 um) for every mirror of NB, ldo_pbias for BP, ldo_pdrive for the sink drive and ldo_nsink for skx. The amplifier's class-AB sink ms on SM is the exception, at L = 4 um against the 1 um diode, which R23 allows because both are 1 um or longer.
+     - ``make size``: G-stage current check and the quiescent current at ff (19.94 uA at 1.3 V).
+   * - R24
+     - low
+     - At ff and no load PG sat 0.1 V below VIN, where the pull-up's gain was about 124, and the load regulation at ff was 4.7 mV/mA against the 1 mV/mA stretch row.
+     - The pull-up is two 2 um units at L = 1 um (4 um), the fewest that keep half their highest gm/ID at ff with 0.1 V across them and 1 uA through them.
+     - ``make size`` prints the load regulation at every corner and VIN. At ff it is 2.06 to 3.46 mV/mA, so the stretch row is still missed there (LDO, section "Rows not met").
+   * - R25
+     - high
+     - Start-up took 49.7, 91.0 and 9.5 us at tt, ss and ff with no load, because the 20 nA of IBIAS had to charge about 2,000 um2 of mirror gate. At ss the IBIAS node was 0.25 V at the end of the ramp.
+     - The G stages, the sink offset and the floor mirror the local bias node NB (320 nA into a four-unit diode, fed 4:16 from the pfet diode BP). The amplifier stays on IBIAS.
+     - Start-up runs of ``make size`` (4.6, 7.1 and 0.7 us at tt, ss and ff with no load), which also print NB at the end of the ramp (0.379 to 0.469 V).
+   * - R26
+     - medium
+     - Over 10 tt_mm samples of the probe, the standing sink at PG ranged from 0.075 to 1.33 uA, because the sink drive subtracts a fixed current, and two samples fell under 0.1 uA.
+     - The offset is 53 % of the mirrored branch, and the floor skf adds 160 nA from NB whatever the drive does.
+     - ``make size`` prints the range of the standing sink over the 20 mismatch samples of each case with the samples of its least and greatest value, beside the phase margins at 10 and 100 uA, and misses a sample with no standing sink. The least was 0.23 uA (tt, sample 9).
+   * - R28
+     - high
+     - The sink drive's offset was 84 % of the branch current, set by one small pfet diode, so 7 of 20 samples at ss had under 0.1 uA of standing sink and the undershoot reached 120.5 mV at ss.
+     - The offset is two NB units (ldo_nbias, L = 4 um, the cell of G2's tail), 53 % of the mirrored branch. ``make size`` takes the most units within 60 %.
+     - Mismatch runs of ``make size`` at ss and ff (1.5 V) and tt (1.3 V), 20 samples each, which print the worst undershoot and the least standing sink. At ss the undershoot stays at 83.9 mV or less. At ff every sample misses (``ldo:spec:undershoot``).
+   * - R30
+     - medium
+     - PG on the m3 bottom plates of Cpass1 and Cpass2 (about 1,480 um2), with metal 2 allowed under the MIM array, added about 300 fF at PG, and the margin at ss and light load fell to 41 to 42.5 degrees.
+     - PG is the top plate of every cp1 and cp2 unit, because the MIM cell puts its top plate first. Every sizing run carries 150 fF at PG, 50 fF at G2A and G2O and 5 ohm in the pass path.
+     - ``tests/ldo.test``: ldo-2.4 and ldo-2.5. The allowance is in every deck of ``make size``. The pm row after extraction waits for the top cell's layout.
+   * - R31
+     - high
+     - Every probe run was at VIN = 1.3 V. At 1.5 V the worst phase margin was 30.9 to 35.6 degrees, because the pass device saturates above about 1.35 V and the crossover moves from 10.8 to 30.7 MHz. The locked corners hold VIN at 1.3 V, so sign-off alone would pass such a design.
+     - The pass cells carry 0.62 pF from PG to the drain, and 1.65 pF sits across R1. ``make size`` sizes over VIN = 1.3, 1.4 and 1.5 V.
+     - Project rows vout_1v5, pm_1v5 and gain_margin_1v5 of ``signoff/ldo.toml``, and the VIN sweep of ``make size`` (worst margin at 1.5 V: 49.7, 46.8 and 65.5 degrees at tt, ss and ff).
+   * - R32
+     - high
+     - At ff and VIN = 1.5 V the undershoot was 105.9 mV, and VOUT at no load reached 1.234 V in mismatch, because the 0.42 um pull-up sat in deep triode carrying the standing sink with 60 mV across it.
+     - The pull-up is sized by its rule at ff (4 um), the extra sink is at L = 1 um, and G2's output has a cascode on NC against the inner loop that the wider pull-up exposed.
+     - The pull-up rule in ``make size``, and its step runs at 1.5 V. VOUT holds (1.2065 V at ff and no load, 1.2117 V at most under mismatch), but the undershoot at ff and 1.5 V is 345.2 mV and stays open (``ldo:spec:undershoot``).
+   * - R34
+     - medium
+     - Under mismatch at ff, Iq reached 24.41 uA at 1.3 V and 25.41 uA at 1.5 V, because one 4 um2 pfet diode set every G-stage current at once.
+     - The pfet diode BP is four ldo_pbias units (32 um2), fed by eight IBIAS units and mirrored to 16, and the divider legs are 1 Mohm.
+     - ``make size`` misses a quiescent current above 20 uA at ff and 1.3 V (19.94 uA), and in the mismatch samples at ff and 1.5 V, where 16 of 20 exceed it (22.76 uA at most). The iq row holds 25 uA.
+   * - R36
+     - high
+     - In the probes' mismatch runs, 7 of 60 operating points were false solutions, one with G1's output at -1,213 V while VOUT read 1.205 V, and one of them gave a phase margin of 40.6 degrees that the circuit does not have.
+     - Every operating point that a figure comes from is checked (every inner node within VSS - 0.1 V and VIN + 0.1 V, the VIN current within twice its nominal). ``make size`` solves a false point again by source stepping, and a point that is still false voids the run. In sign-off the post steps fail the bench. The op runs of ``make size`` check only their full-load point.
+     - ``tests/opcheck.test`` (opcheck-1.2, 2.1 to 2.9 and 5.1 to 5.9) and ``tests/loop.test`` (loop-5.7 and 5.8). The check and retry of ``make size``, which mended the false point of tt sample 9 at 10 uA in the run of the LDO document. A false point captured from an earlier run is kept in ``tests/cases/opcheck/captured_false_point.txt``.
+
+Review of the built LDO
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Findings: to be filled from the fresh review
 
 Repairs of the project's own checks
 -----------------------------------
