@@ -760,6 +760,13 @@ These rows come from ``signoff run signoff/ldo.toml``, which ``make signoff`` an
      -
      -
      -
+   * - iq_ff
+     - 20 uA or less
+     - op.iq_ua
+     - no load, ff only
+     -
+     -
+     -
    * - load_regulation (stretch)
      - 1 mV/mA or less
      - op.load_reg_mv_ma
@@ -842,9 +849,25 @@ The amplifier's own bench loads the 4 um pull-up with only the 150 nA of its cla
 G2 fault
 ~~~~~~~~
 
-The g2_missized patch (``tests/faults/g2_missized.patch``) sets RG2b to one tenth of its sized value on a copy of the schematic. ``tests/faults.test`` runs the loop on that copy at tt, ss and ff with VIN = 1.3 and 1.5 V, and the patch does not break the pm row, so the fault is not caught and its entry stays out of ``signoff/ldo.toml`` (``fault:g2_missized``).
+The g2_missized patch (``tests/faults/g2_missized.patch``) sets RG2b to one tenth of its sized value on a copy of the schematic. ``tests/faults.test`` runs the loop on that copy at tt, ss and ff with VIN = 1.3 and 1.5 V, and the worst phase margin over the loads of the pm row stays above 45 degrees everywhere:
 
-Fault margins: to be filled from tests/faults.test
+.. list-table::
+   :header-rows: 1
+
+   * - VIN
+     - tt
+     - ss
+     - ff
+   * - 1.3 V
+     - 60.0 deg
+     - 50.1 deg
+     - 55.5 deg
+   * - 1.5 V
+     - 53.5 deg
+     - 45.5 deg
+     - 75.0 deg
+
+The fault is therefore not caught on the schematic. faults-1.3 and faults-1.4 stay in ``tests/misses``, the fault has no entry in ``signoff/ldo.toml`` (``fault:g2_missized``), and G2 is not weakened to catch it.
 
 Next issues
 ~~~~~~~~~~~

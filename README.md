@@ -193,10 +193,10 @@ O1 is a port so that the LDO can place one MIM unit (206 fF) from O1 to VIN. Wit
 | Bench | Deck | Cell | Post step | Rows |
 |---|---|---|---|---|
 | ea | `design/ldo/bench_ea.sp` | `ldo_ea`, extracted | none | ea_gain, ea_gain_10hz |
-| op | `design/ldo/bench_op.sp` | `ldo`, schematic | `scripts/op_post.tcl` | vout, vout_mismatch, iq, load_regulation, vout_1v5 |
+| op | `design/ldo/bench_op.sp` | `ldo`, schematic | `scripts/op_post.tcl` | vout, vout_mismatch, iq, iq_ff, load_regulation, vout_1v5 |
 | loop | `design/ldo/bench_loop.sp` | `ldo`, schematic | `scripts/loop_post.tcl` | pm, gain_margin, pm_1v5, gain_margin_1v5 |
 
-The op bench ramps VIN in 1 % DC steps at no load and at 1 mA. The loop bench places Middlebrook's two injections between VPASS and VOUT and writes the loop gain to `loop.txt`. Each post step checks the bench's operating points first and fails the bench on a false point. `scripts/loop_post.tcl` then prints pm_deg, gm_db and ugf_mhz and every crossing of unity gain and of -180 degrees. The rows vout_1v5, pm_1v5 and gain_margin_1v5 are the project's own, at VIN = 1.5 V, because the locked corners hold VIN at 1.3 V and the loop changes most above it.
+The op bench ramps VIN in 1 % DC steps at no load and at 1 mA. The loop bench places Middlebrook's two injections between VPASS and VOUT and writes the loop gain to `loop.txt`. Each post step checks the bench's operating points first and fails the bench on a false point. `scripts/loop_post.tcl` then prints pm_deg, gm_db and ugf_mhz and every crossing of unity gain and of -180 degrees. The rows iq_ff, vout_1v5, pm_1v5 and gain_margin_1v5 are the project's own. iq_ff holds the quiescent current at ff to the 20 uA of the sizing step's check, and the other three hold VIN = 1.5 V, because the locked corners hold VIN at 1.3 V and the loop changes most above it.
 
 ## Tests
 
