@@ -418,6 +418,8 @@ First sizes
 * The sink offset takes the most NB units within 60 % of the mirrored branch.
 * The amplifier's pull-up takes the fewest units that keep, at ff with 0.1 V across them and sink_standing (1 uA) through them, half of their highest gm/ID or more. Two units (4 um) give 9.4 /V. The amplifier's own headroom adjustment never cuts it below that count.
 
+The amplifier's own benches draw the rest of the standing sink from PG (sink_standing less ea_i2, 0.85 uA), so that the pull-up works at its LDO current there as well. Loaded with only the 150 nA of its class-AB sink, the 4 um pull-up left 60 mV across the first-stage cascode m6 at ff, under 3 kT/q (93 mV), in the ``make size`` run before that load was added. With it, m6 keeps 175 mV at ff (``design/ldo/ea_report.txt``).
+
 Rounds and limits
 ~~~~~~~~~~~~~~~~~
 
@@ -840,11 +842,6 @@ Load regulation at ff
 ~~~~~~~~~~~~~~~~~~~~~
 
 The load regulation at ff is 2.06, 2.76 and 3.46 mV/mA at VIN = 1.3, 1.4 and 1.5 V, against the 1 mV/mA of the stretch row, while tt and ss give 0.44 mV/mA or less. At ff and no load the pull-up has less than 0.1 V across it, where its gain is low (Design review, finding R24).
-
-Headroom rule of the amplifier bench
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The amplifier's own bench loads the 4 um pull-up with only the 150 nA of its class-AB sink. At ff this leaves 60 mV across the first-stage cascode m6, against 3 kT/q (93 mV), and ``make size`` reports the miss under ``ldo:size:ea_headroom``. In the LDO the pull-up carries the whole standing sink, about 1.9 to 2.9 uA at VIN = 1.3 V (loop runs in ``build/size/ldo1/``), and m6 keeps 0.37 V at ff and no load and 0.26 V at ff and 1 mA (op runs in ``build/size/ldo1/``). The rule of the amplifier bench therefore misses while the LDO holds.
 
 G2 fault
 ~~~~~~~~

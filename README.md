@@ -108,7 +108,7 @@ An unmet figure may stand only in `signoff/pending`. A miss is printed as pendin
 |---|---|---|
 | DC gain of the amplifier at the servo point | `ldo:spec:ea_gain` | `best gain 950` |
 | gain of the amplifier with PG at 0.3 V | `ldo:spec:psr_dc` | `best full-load gain 940` |
-| headroom of an amplifier device | `ldo:size:ea_headroom` | `best headroom 70 mV` |
+| headroom of an amplifier device | `ldo:spec:ea_gain` | `best headroom 70 mV` |
 | stage current of the amplifier or of a G stage, as a ratio | `ldo:spec:iq` | `best current ratio 2.10` |
 | phase margin | `ldo:spec:pm` | `best pm 44.2 deg` |
 | phase margin with VOUT held at 0.9 or 1.05 V | `ldo:spec:pm` | `best low-output pm 30.5 deg` |
@@ -150,7 +150,7 @@ An unmet figure may stand only in `signoff/pending`. A miss is printed as pendin
 | g2_tail | 1.2e-6 | A | tail current of G2's pair | 1e-9 to 1e-4 |
 | g2_out | 7.5e-6 | A | current of G2's output branch | 1e-9 to 1e-3 |
 | sink_floor | 0.16e-6 | A | fixed sink at PG from NB | 1e-9 to 1e-5 |
-| sink_standing | 1e-6 | A | standing sink that the amplifier's pull-up carries at ff and no load, for the pull-up rule | 1e-9 to 1e-4 |
+| sink_standing | 1e-6 | A | standing sink that the amplifier's pull-up carries at ff and no load, for the pull-up rule and the load of the amplifier's own benches | 1e-9 to 1e-4 |
 | g1_level | 0.2 | V | DC level of G1's output, which sets RG1b | 0.05 to 1 |
 | g2_level | 0.45 | V | DC level of G2's output, which sets RG2b | 0.05 to 1 |
 | pg_min | 0.3 | V | pass gate at full load at ss, which sets the pass fingers | 0.05 to 1 |
@@ -165,7 +165,7 @@ An unmet figure may stand only in `signoff/pending`. A miss is printed as pendin
 
 ## Error amplifier
 
-`ldo_ea` is a two-stage amplifier that runs from VIN. The first stage is an nfet_01v8_lvt pair at L = 4 um with a cascoded pfet_01v8_lvt mirror load, VREF on the diode side and the divider tap (VFB) on the output side. Its output O1 drives the second stage, a pfet_01v8_lvt pull-up of two 2 um units at L = 1 um, without a cascode, that drives the pass gate (PG). The second stage's nfet_01v8_lvt sink has its gate on the port SINKG. In the LDO, SINKG sits on SM, the diode of the sink drive, so this class-AB sink follows G2's pair together with the LDO's extra sink. The amplifier's own benches tie SINKG to IBIAS.
+`ldo_ea` is a two-stage amplifier that runs from VIN. The first stage is an nfet_01v8_lvt pair at L = 4 um with a cascoded pfet_01v8_lvt mirror load, VREF on the diode side and the divider tap (VFB) on the output side. Its output O1 drives the second stage, a pfet_01v8_lvt pull-up of two 2 um units at L = 1 um, without a cascode, that drives the pass gate (PG). The second stage's nfet_01v8_lvt sink has its gate on the port SINKG. In the LDO, SINKG sits on SM, the diode of the sink drive, so this class-AB sink follows G2's pair together with the LDO's extra sink. The amplifier's own benches tie SINKG to IBIAS and draw the rest of the LDO's standing sink from PG (sink_standing less ea_i2), so that the pull-up works at its LDO current.
 
 | Port | Direction | Notes |
 |---|---|---|
