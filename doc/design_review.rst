@@ -184,7 +184,7 @@ R18 to R36 came from schematic probes of the whole LDO, every element a kit devi
      - high
      - With the plan's first values (Cpass2 30 fF, a sink gate coupled through 0.2 pF), the worst phase margins of the whole-LDO probes were -26, -4 and -23 degrees at tt, ss and ff. Above its two low poles the amplifier is a double integrator at PG, G2 through Cpass2 is a flat term, and their sum has a notch. A small Miller capacitor with a series resistor in the amplifier met the margin but held PG during the step (119 and 199 mV at tt and ff).
      - A sink transconductance at PG (skx and the amplifier's ms on SM, with the floor skf) takes the middle band between the amplifier and G2, and Cpass2 is 24 MIM units (4.95 pF). One MIM unit from O1 to VIN makes the amplifier's path fall away above about 0.1 MHz. The amplifier has no Miller capacitor.
-     - pm and gain_margin rows of ``signoff/ldo.toml`` (loop bench, six loads). ``make size`` runs the loop and the step at every corner and VIN and prints both (LDO, section "Figures"). Loop study.
+     - pm and gain_margin rows of ``signoff/ldo.toml`` (loop bench, six loads), met on the schematic with 56.4 degrees and 21.0 dB at worst (ss). ``make size`` runs the loop and the step at every corner and VIN and prints both (LDO, section "Figures"). Loop study.
    * - R19
      - high
      - A G-stage output pfet biased at VSG = I·R (W = 90 um) carried 17 uA at tt, 0.02 uA at ss and 215 uA at ff.
@@ -229,7 +229,7 @@ R18 to R36 came from schematic probes of the whole LDO, every element a kit devi
      - high
      - Every probe run was at VIN = 1.3 V. At 1.5 V the worst phase margin was 30.9 to 35.6 degrees, because the pass device saturates above about 1.35 V and the crossover moves from 10.8 to 30.7 MHz. The locked corners hold VIN at 1.3 V, so sign-off alone would pass such a design.
      - The pass cells carry 0.62 pF from PG to the drain, and 1.65 pF sits across R1. ``make size`` sizes over VIN = 1.3, 1.4 and 1.5 V.
-     - Project rows vout_1v5, pm_1v5 and gain_margin_1v5 of ``signoff/ldo.toml``, and the VIN sweep of ``make size`` (worst margin at 1.5 V: 49.7, 46.8 and 65.5 degrees at tt, ss and ff).
+     - Project rows vout_1v5, pm_1v5 and gain_margin_1v5 of ``signoff/ldo.toml`` (pm_1v5 49.2 degrees at worst, at ss and 1 uA, with one run still giving no value), and the VIN sweep of ``make size`` (worst margin at 1.5 V: 49.7, 46.8 and 65.5 degrees at tt, ss and ff).
    * - R32
      - high
      - At ff and VIN = 1.5 V the undershoot was 105.9 mV, and VOUT at no load reached 1.234 V in mismatch, because the 0.42 um pull-up sat in deep triode carrying the standing sink with 60 mV across it.
