@@ -249,7 +249,54 @@ R18 to R36 came from schematic probes of the whole LDO, every element a kit devi
 Review of the built LDO
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Findings: to be filled from the fresh review
+The LDO as built was reviewed once more, against the specification, the plan and the list of its differences from the plan's eighth probe (the O1 capacitor, the cascode-gate node NC, the sink floor from NB, the 4 um pull-up). The review simulated the schematic with kit models at each corner's res and cap and the sizing step's layout allowance, one run at a time, and the figures below come from those runs, which are not in the repository. The findings are not mended in this release. Each one is held by the pending row or the later work named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 26 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix proposed
+     - Held by
+   * - F1
+     - high
+     - At ff and VIN = 1.5 V a 0 to 1 mA step with a 0.5 us edge, or 1.5 mA with the 1 us edge, drove VOUT from 1.206 V to -1.24 V, and it was back only after about 30 us. A 1.2 kohm load switched on in 0.2 us took VOUT to 0.05 V. PG rests 60 mV under VIN there, and when VOUT falls the sink drive, G1 and G2, which run from VOUT, switch off, so only the 0.16 uA floor pulls about 8 pF of gate node. The sizing step's mismatch run shows the same collapse with the 1 us edge in 10 of 20 samples.
+     - a pull-down of PG that does not die with VOUT, such as part of the sink from IBIAS (the plan's R33) or a class-AB sink from the amplifier's first stage, and a lower resting gate at ff
+     - ``ldo:spec:undershoot`` (best mismatch undershoot 2733.9 mV); the step bench of the next issue, with faster edges and a larger load as project cases
+   * - F2
+     - medium
+     - The rows hold only near IBIAS = 20 nA. At 10 nA the step at ff collapsed VOUT (2241 mV at 1.3 V, 3026 mV at 1.5 V), and at 15 nA ff and 1.5 V collapsed on the 1 us step. At 40 nA the worst phase margin fell to 43.4 deg at ss and 1.3 V and 37.5 deg at ss and 1.5 V, and Iq reached 35 uA at ff.
+     - a tolerance of IBIAS in the targets, sized at its ends, or G-stage currents less tied to IBIAS
+     - the on-chip reference of the next release (``vref:*``); IBIAS is a 20 nA bench source in this release
+   * - F3
+     - high
+     - The 206 fF from O1 to VIN slows O1 to about 0.2 V/us, so the pull-up stays on through the load edge. Without it the undershoot at ff and 1.3 V was 95.5 mV instead of 110.2 mV and the release overshoot 49 mV instead of 88 mV, but the phase margin at 1 mA fell to 36.6 deg at ff. With three units ff and 1.5 V collapsed. No bench judges the release overshoot (VOUT reached 1.308 V at ff and 1.5 V).
+     - let O1 swing at large signal (an O1 clamp, a faster first stage, or a pole-zero pair at O1), judged on undershoot, overshoot and margin together
+     - ``ldo:spec:undershoot``; the step bench of the next issue prints the overshoot
+   * - F4
+     - medium
+     - PG at 1 mA is 0.289 V at ss and 1.3 V (also in the LDO report), under the plan's 0.3 V rule, because ``ldosize::pass_fingers`` looks the width up at 0.1 V across the device while the bench leaves about 0.093 V after the 5 ohm allowance. Nothing judges it yet.
+     - look the width up at the bench's own drain-source voltage (19 fingers give about 0.31 V), and judge the gate level in the sizing step
+     - the pass-gate headroom project row that comes with the pass-device fault in the next issue
+   * - F5
+     - medium
+     - Supply rejection at 10 MHz and 1 mA is about 0 dB at every corner (-15 dB stretch row), with up to 2.7 dB of peaking between 10 and 30 MHz at 1.5 V. G1 adds almost nothing there. At 10 Hz the DC PSR is -49 to -54 dB at 1.3 V and 1 mA, inside the -34 dB row.
+     - more of G1 at PG through a larger Cpass1 and G1 gain, or loop gain at 10 MHz
+     - ``ldo:spec:psr_dc`` (psr bench not built); the stretch row is judged with the psr bench
+   * - F6
+     - medium
+     - Start-up with no load at ss and VIN = 1.5 V takes VOUT up to VIN (1.4997 V) and then down to 0.79 V before it settles (a fall-back below 0.8 of the final value), with 10 and 2 us ramps, at 1.4 V as well, and at 1.3 V with IBIAS at 10 nA. The locked start-up row at 1.3 V passes (0.7 to 7.1 us).
+     - clamp O1's swing (R33), or hold the pass gate high until the amplifier's bias is up
+     - ``ldo:spec:startup``; the start-up bench of the next issue with 2, 10 and 100 us ramps and the fall-back rule at 1.3 to 1.5 V
+   * - F7
+     - medium
+     - The standing sink at PG is 1.9 to 3.1 uA, not the 1 uA that the pull-up rule assumes, because the amplifier's class-AB sink (15 units of 1 um / 4 um on SM) carries 1.1 to 1.4 uA by itself. At ff the pull-up then works in triode with 60 to 96 mV across it, and load regulation is 2.06 mV/mA at ff and 1.3 V (3.46 at 1.5 V) against the 1 mV/mA stretch row.
+     - size the sink drive and the class-AB sink for the intended standing sink, or size the pull-up for the sink it really carries, and print the standing sink against its target
+     - the load_regulation stretch row (printed, gates nothing); the sizing step prints load regulation per corner
+
+The review also checked and found to hold: start-up into 1.2 kohm with 2, 10 and 100 us ramps at tt, ss and ff (no fall-back); the loop at the corner crossings ss at 85 C and ff at -40 C (worst 49.3 deg) and at VIN = 1.35 and 1.45 V (worst 47.5 deg at ss, 1.45 V, 3 uA); the inner loops that the probe leaves closed (kicks into VOUT and PG with the main loop held decayed without ringing); line steps of 1.3 to 1.5 V with 1 us edges (VOUT within 1.143 to 1.250 V); the pass device's leakage at ff and 85 C with its gate at VIN (6.56 uA at 1.5 V), which the G-stage load takes; and NB and NC at the end of the ramp. It met one false operating point without mismatch (ff, VREF 0.582 V, 100 uA: G1O at -1671 V), which the operating-point check rejects.
 
 Repairs of the project's own checks
 -----------------------------------
