@@ -249,7 +249,7 @@ R18 to R36 came from schematic probes of the whole LDO, every element a kit devi
 Review of the built LDO
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The LDO as built was reviewed once more, against the specification, the plan and the list of its differences from the plan's eighth probe (the O1 capacitor, the cascode-gate node NC, the sink floor from NB, the 4 um pull-up). The review simulated the schematic with kit models at each corner's res and cap and the sizing step's layout allowance, one run at a time, and the figures below come from those runs, which are not in the repository. The findings are not mended in this release. Each one is held by the pending row or the later work named in the last column.
+The LDO as built was reviewed once more, against the specification, the plan and the list of its differences from the plan's eighth probe (the O1 capacitor, the cascode-gate node NC, the sink floor from NB, the 4 um pull-up). The review simulated the schematic with kit models at each corner's res and cap and the sizing step's layout allowance, one run at a time, and the figures below come from those runs, which are not in the repository. F1 to F10 are not mended in this release, apart from the no-load check of F9. Each one is held by the pending row or the later work named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +295,21 @@ The LDO as built was reviewed once more, against the specification, the plan and
      - The standing sink at PG is 1.9 to 3.1 uA, not the 1 uA that the pull-up rule assumes, because the amplifier's class-AB sink (15 units of 1 um / 4 um on SM) carries 1.1 to 1.4 uA by itself. At ff the pull-up then works in triode with 60 to 96 mV across it, and load regulation is 2.06 mV/mA at ff and 1.3 V (3.46 at 1.5 V) against the 1 mV/mA stretch row.
      - size the sink drive and the class-AB sink for the intended standing sink, or size the pull-up for the sink it really carries, and print the standing sink against its target
      - the load_regulation stretch row (printed, gates nothing); the sizing step prints load regulation per corner
+   * - F8
+     - medium
+     - A load re-applied 1 us after a release undershoots by 99.8 mV at tt, 115.9 mV at ss and 135.6 mV at ff (VIN = 1.3 V), against 57.8, 65.4 and 110.2 mV for the first step. After the release O1 sits low and takes about 3 us to come back. Without the O1 capacitor the second step at tt gave 59.3 mV.
+     - let O1 recover quickly (as in F3)
+     - ``ldo:spec:undershoot``; the ten-step project row of the next issue
+   * - F9
+     - low
+     - Reasoned from the code. The sizing step checked only the full-load point of its op runs, and it does not check the operating points from which its step and start-up transients begin, although R36 asks for every point a bench uses.
+     - check the no-load point, and print and check the initial point of each transient
+     - the no-load point is now checked in ``ldosize::judge``; the transient starting points stay unchecked until the step and start-up benches of the next issue
+   * - F10
+     - low
+     - Reasoned from the code and the sizing report. The mismatch run reports a missing standing sink only when the sum at PG is 0 or less, and the sum holds the always-on floor of 0.18 to 0.24 uA, so the miss can never fire. The tt sample 9 of ``make size`` sits at 0.23 uA, about the floor alone, and nothing was reported.
+     - judge the drive-controlled part of the sink (the extra sink and the class-AB sink) against a floor of its own
+     - not mended in this release; the least standing sink is printed in the LDO report
 
 The review also checked and found to hold: start-up into 1.2 kohm with 2, 10 and 100 us ramps at tt, ss and ff (no fall-back); the loop at the corner crossings ss at 85 C and ff at -40 C (worst 49.3 deg) and at VIN = 1.35 and 1.45 V (worst 47.5 deg at ss, 1.45 V, 3 uA); the inner loops that the probe leaves closed (kicks into VOUT and PG with the main loop held decayed without ringing); line steps of 1.3 to 1.5 V with 1 us edges (VOUT within 1.143 to 1.250 V); the pass device's leakage at ff and 85 C with its gate at VIN (6.56 uA at 1.5 V), which the G-stage load takes; and NB and NC at the end of the ramp. It met one false operating point without mismatch (ff, VREF 0.582 V, 100 uA: G1O at -1671 V), which the operating-point check rejects.
 
