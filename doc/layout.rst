@@ -199,10 +199,9 @@ These figures come from ``make layout`` with the counts of ``design/ldo/sizes.tc
      - clean (no violation, 40 devices and 8 ports match)
      - ``signoff run signoff/ldo.toml --only drc,lvs``
    * - Wiring capacitance (fF)
-     - to be filled
-     - ``signoff run signoff/ldo.toml`` (extraction)
+     - 212.2
+     - ``signoff run signoff/ldo.toml`` (extraction), in the clean-clone CI run of commit 8057a46
 
-Sign-off figures: to be filled from signoff run signoff/ldo.toml
 
 Limitations
 -----------

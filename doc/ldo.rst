@@ -729,95 +729,58 @@ Every sample keeps a standing sink, the least being 0.23 uA in tt sample 9. The 
 Sign-off
 ~~~~~~~~
 
-These rows come from ``signoff run signoff/ldo.toml``, which ``make signoff`` ran on the schematic netlist ``design/ldo/ldo.spice`` at the tt, ss and ff corners of ``signoff/ldo.limits.toml`` with VIN = 1.3 V, and at VIN = 1.5 V for the project rows. Each figure is the worst over the loads of its row, with the load where it lies. The sign-off decks carry neither the layout allowance nor the 5 ohm of the sizing decks, so their margins lie a few degrees above those of ``make size``.
+These figures come from the clean-clone CI run of commit 8057a46 (``bash .ci/run``, which runs ``make test`` and with it ``signoff run signoff/ldo.toml``) on the schematic netlist ``design/ldo/ldo.spice``, at the tt, ss and ff corners of ``signoff/ldo.limits.toml`` with VIN = 1.3 V and at VIN = 1.5 V for the project rows. Each figure is the worst over the loads of its row. The sign-off decks carry neither the layout allowance nor the 5 ohm of the sizing decks, so their margins lie a few degrees above those of ``make size``.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Figure
-     - Conditions
      - tt
      - ss
      - ff
-   * - vout
+   * - vout (0 and 1 mA)
      - 1.17 to 1.23 V
-     - op.vout_v
-     - 0 and 1 mA
-     - no value
-     - no value
-     - no value
-   * - vout_mismatch
+     - 1.2019 to 1.2024 V
+     - no value (the run stopped on a range error)
+     - 1.2028 to 1.2048 V
+   * - vout_mismatch (20 tt_mm samples)
      - 1.17 to 1.23 V
-     - op.vout_v
-     - 20 samples at tt
-     - no value
+     - 1.1905 V or more in 19 samples, sample 20 voided on a false point
      -
      -
    * - iq
      - 25 uA or less
-     - op.iq_ua
-     - no load
-     - no value
-     - no value
-     - no value
-   * - iq_ff
+     - 16.35 uA
+     - no value (as vout)
+     - 19.90 uA
+   * - iq_ff (project row)
      - 20 uA or less
-     - op.iq_ua
-     - no load, ff only
      -
      -
-     - no value
-   * - load_regulation (stretch)
-     - 1 mV/mA or less
-     - op.load_reg_mv_ma
-     - 0 to 1 mA
-     - no value
-     - no value
-     - no value
+     - 19.90 uA
    * - pm
      - 45 deg or more
-     - loop.pm_deg
-     - 0, 1 uA, 10 uA, 100 uA, 300 uA and 1 mA
-     - 61.4 deg (1 uA)
+     - 61.4 deg or more
      - 56.4 deg (1 uA)
-     - 77.6 deg (1 mA)
+     - 72 deg or more
    * - gain_margin
      - 10 dB or more
-     - loop.gm_db
-     - the same loads
-     - 21.6 dB (no load)
+     - 21 dB or more
      - 21.0 dB (no load)
-     - 30.0 dB (no load)
+     - 30 dB or more
    * - vout_1v5
      - 1.17 to 1.23 V
-     - op.vout_v
-     - VIN = 1.5 V, 0 and 1 mA
+     - 1.2021 to 1.2024 V
+     - 1.2015 to 1.2017 V
+     - 1.2030 to 1.2064 V
+   * - load_regulation (stretch)
+     - 1 mV/mA or less
+     - 0.43 mV/mA
      - no value
-     - no value
-     - no value
-   * - pm_1v5
-     - 45 deg or more
-     - loop.pm_deg
-     - VIN = 1.5 V, the six loads
-     - 52.9 deg (10 uA)
-     - 49.2 deg (1 uA), no value at 100 uA
-     - 69.2 deg (100 uA)
-   * - gain_margin_1v5
-     - 10 dB or more
-     - loop.gm_db
-     - VIN = 1.5 V, the six loads
-     - 20.9 dB (no load)
-     - 20.1 dB (no load), no value at 100 uA
-     - 33.8 dB (no load)
+     - 2.03 mV/mA
 
-The run ended with the verdict FAIL, because two benches gave no value, and ``build/signoff/ldo/spec/`` holds their logs:
-
-* Every run of the op bench stopped in ngspice with ``RHS "vout_1" invalid`` and ``RHS "supply_1" invalid``. The deck keeps the figures of its first DC sweep in vectors of that sweep's plot, and the second sweep makes a new plot current, in which they are not found. No op row has a figure yet.
-* The loop bench at ss, VIN = 1.5 V and 100 uA found no operating point (dynamic gmin stepping failed, and ngspice stopped on a value out of range). The sign-off deck has no fallback to source stepping, which the sizing decks have.
-
-Sign-off figures of the op rows and of the ss, 1.5 V, 100 uA loop run: to be filled from signoff run signoff/ldo.toml once both benches give values
+At VIN = 1.5 V the loop bench gave values at every corner and load except three runs at ss (among them 100 uA), whose operating points were false and which the post step voided. Those items, and the op runs at ss that stopped when a res_xhigh_po body went out of the range of its voltage coefficient, stand in ``signoff/pending`` as ``ROW/schematic`` rows. The sizing step solves such points again by source stepping, and the sign-off decks solve each point once, so these items stay open until the decks find every point. The verdict of that run was FAIL, for these items and for a stale line in the committed LDO report, and both are listed or mended on main.
 
 The rows ea_gain and ea_gain_10hz of the same run judge the amplifier on its extracted layout, and the Error amplifier document gives them.
 
