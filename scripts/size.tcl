@@ -382,7 +382,7 @@ proc size::read_pending {path} {
         if {[regexp {^\s*(#|$)} $line]} {
             continue
         }
-        if {![regexp {^([A-Za-z0-9_.*-]+(?::[A-Za-z0-9_.*-]+){0,2})\s+(\S.*)$} $line -> key reason]} {
+        if {![regexp {^([A-Za-z0-9_.*-]+(?::[A-Za-z0-9_.*/-]+){0,2})\s+(\S.*)$} $line -> key reason]} {
             error "$path:$number: cannot read pending row '$line' (expected a key such as ldo:spec:ea_gain and its reason)"
         }
         lappend rows [list $key [string trim $reason] $number]

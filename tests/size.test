@@ -488,5 +488,13 @@ test size-6.6 {a leaf cell whose width has no tables fails with GMID GRID} -setu
     set ea::units $saved
 } -returnCodes error -result {gmid: w 0.5 of pfet_01v8_lvt has no tables (table widths 0.42 1.75 2 4 7.5 8; add it to gmid::widths in lib/gmid.tcl and run make tables)}
 
-if {![info exists ::keep]} {file delete -force $work}
+if {![info exists ::keep]} {test size-9.1 {a pending row may name a schematic item of a row} -body {
+    set path [file join $work pending_item.txt]
+    set channel [open $path w]
+    puts $channel "ldo:spec:vout/schematic  the op bench at ss gives no value"
+    close $channel
+    lindex [size::read_pending $path] 0 0
+} -result {ldo:spec:vout/schematic}
+
+file delete -force $work}
 cleanupTests
