@@ -56,7 +56,7 @@ Two commands do the work, from the root of the clone:
 
 `make test` builds any missing tables, runs the unit tests, and then runs `make signoff`. That target writes the netlists again, remakes the layout when it is out of date, sizes the amplifier and the LDO a second time into `build/size/`, and runs `signoff run signoff/ldo.toml`. The second sizing repeats every run of `make size`, including the mismatch samples, so it takes as long as `make size` itself. The `make size` run behind the figures of the LDO document took 13 min 34 s on a 2-core machine, of which the 60 mismatch samples took about 9 minutes.
 
-`make test` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the list of open items. The rows that need the LDO's layout and its step, start-up and psr benches stand open there, together with the rows that the schematic still misses (the document LDO, section "Rows not met"). The sign-off run of this release still ended with the verdict FAIL, because the op bench and one loop run gave no value (the document LDO, section "Sign-off"). A SIGNOFF PASS covers only the locked target of the specification (1.2 V out, 1 mA, 10 pF). A design sized for other targets can pass only the project's own checks until its benches take their conditions from the targets file.
+`make test` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the list of open items. The rows that need the LDO's layout and its step, start-up and psr benches stand open there, together with the rows that the schematic still misses (the document LDO, section "Rows not met"). A few sign-off runs of the schematic give no value, because the solver stops on a res_xhigh_po range error or lands on a false operating point that the post step voids, and those items stand in `signoff/pending` as `ROW/schematic` rows (the document LDO, section "Sign-off"). A SIGNOFF PASS covers only the locked target of the specification (1.2 V out, 1 mA, 10 pF). A design sized for other targets can pass only the project's own checks until its benches take their conditions from the targets file.
 
 Set `JOBS` to the number of ngspice runs that may go at once (default 2). Every run uses one thread and its own folder under `build/`. A target whose rule fails is deleted, so that a failed step never leaves a file that `make` takes as current.
 
