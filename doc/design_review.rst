@@ -310,6 +310,11 @@ The LDO as built was reviewed once more, against the specification, the plan and
      - Reasoned from the code and the sizing report. The mismatch run reports a missing standing sink only when the sum at PG is 0 or less, and the sum holds the always-on floor of 0.18 to 0.24 uA, so the miss can never fire. The tt sample 9 of ``make size`` sits at 0.23 uA, about the floor alone, and nothing was reported.
      - judge the drive-controlled part of the sink (the extra sink and the class-AB sink) against a floor of its own
      - not mended in this release; the least standing sink is printed in the LDO report
+   * - F11
+     - high
+     - With the amplifier extracted, the 0 to 1 mA step collapses VOUT below ground at ff and 1.5 V, and misses 100 mV at ff, 85 C, 1.3 V with res and cap high.
+     - as F1
+     - ``ldo:spec:undershoot``, ``crossings:ldo``
 
 The review also checked and found to hold: start-up into 1.2 kohm with 2, 10 and 100 us ramps at tt, ss and ff (no fall-back); the loop at the corner crossings ss at 85 C and ff at -40 C (worst 49.3 deg) and at VIN = 1.35 and 1.45 V (worst 47.5 deg at ss, 1.45 V, 3 uA); the inner loops that the probe leaves closed (kicks into VOUT and PG with the main loop held decayed without ringing); line steps of 1.3 to 1.5 V with 1 us edges (VOUT within 1.143 to 1.250 V); the pass device's leakage at ff and 85 C with its gate at VIN (6.56 uA at 1.5 V), which the G-stage load takes; and NB and NC at the end of the ramp. It met one false operating point without mismatch (ff, VREF 0.582 V, 100 uA: G1O at -1671 V), which the operating-point check rejects.
 

@@ -792,7 +792,7 @@ The open items of the LDO stand in ``signoff/pending`` under their row keys. The
 Undershoot at ff
 ~~~~~~~~~~~~~~~~
 
-The load step undershoots by 110.2, 160.6 and 345.2 mV at ff and VIN = 1.3, 1.4 and 1.5 V, against 100 mV (``ldo:spec:undershoot``). At tt and ss it stays at 67.1 mV or less. Under mismatch at ff and 1.5 V, every one of the 20 samples misses, from 130.0 mV (sample 5) up. In 10 samples VOUT fell below ground, to -1.53 V in sample 9, and had not recovered at the release, while PG stayed near 1.2 V. The 1 mA load of the bench is an ideal current source, which keeps drawing 1 mA at any VOUT, and the sink drive, G1 and G2 are supplied from VOUT, so they lose their supply as VOUT collapses.
+The load step undershoots by 110.2, 160.6 and 345.2 mV at ff and VIN = 1.3, 1.4 and 1.5 V, against 100 mV (``ldo:spec:undershoot``). At tt and ss it stays at 67.1 mV or less. These are schematic figures. With the amplifier's extracted netlist in place of its schematic, the nominal step at ff and 1.5 V also collapses VOUT below ground. With the same netlist, the undershoot row also fails at ff with resistors and capacitors high (85 C, VIN = 1.3 V), a corner crossing of the specification, where the step undershoots by more than 100 mV (Design review, section "Review of the built LDO", F11). Under mismatch at ff and 1.5 V, every one of the 20 samples misses, from 130.0 mV (sample 5) up. In 10 samples VOUT fell below ground, to -1.53 V in sample 9, and had not recovered at the release, while PG stayed near 1.2 V. The 1 mA load of the bench is an ideal current source, which keeps drawing 1 mA at any VOUT, and the sink drive, G1 and G2 are supplied from VOUT, so they lose their supply as VOUT collapses.
 
 The cause is the resting level of PG. At ff and no load, the pull-up holds PG 95 mV below VIN at 1.3 V and 60 mV below it at 1.5 V (op runs in ``build/size/ldo1/``). For 1 mA, PG must fall to 0.459 V at 1.3 V and to 0.975 V at 1.5 V within tens of nanoseconds. Only G2 through Cpass2 moves PG that fast, and the DC level of G2O (0.51 to 0.54 V at ff) bounds its swing. Each change that widens G2 cost the light-load margin at ss and 1.5 V or the quiescent current at ff (Loop study, section "Attempts"). The step bench of the sign-off comes with the next issue, so sign-off does not measure this row yet.
 
